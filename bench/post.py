@@ -1,0 +1,144 @@
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+HERE = Path(__file__).resolve().parent
+T0 = 1e-6
+PERIOD = 3e-6
+
+
+# INPUTS
+
+def load_vectors():
+    # LUSMAC_VECTORS names another vectors module; only the tests set it
+    path = Path(os.environ.get("LUSMAC_VECTORS", HERE / "vectors.py"))
+    if not path.is_file():
+        raise FileNotFoundError(f"vectors module {path} not found")
+    spec = importlib.util.spec_from_file_location("vectors", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise KeyError(f"environment variable {name} is not set")
+    return value
+
+
+def check_phi2(time, phi2, vdd, cycles, t0=T0):
+    """Guard against a deck whose timing differs from the windows assumed here."""
+    for cycle in cycles:
+        begin = t0 + PERIOD * cycle
+        if np.interp(begin + 1.0e-6, time, phi2) > vdd / 2 or np.interp(begin + 2.5e-6, time, phi2) < vdd / 2:
+            raise ValueError(f"PHI2 in cycle {cycle} is not low at 1.0 us and high at 2.5 us into the cycle")
+
+
+def check_cycle(entry, position):
+    codes, widths_ns = entry
+    if len(codes) != 3 or len(widths_ns) != 3:
+        raise ValueError(f"vector {position}: expected 3 codes and 3 widths, got {entry!r}")
+    return codes, widths_ns
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def neuron(widths_of, vectors):
+    table = [check_cycle(entry, position) for position, entry in enumerate(vectors.NEURON)]
+    cycles = range(1, len(table) + 1)
+    widths = widths_of(cycles)
+    nominal = []
+    for cycle, (codes, widths_ns), width in zip(cycles, table, widths):
+        sum_code_us = sum(code * tx for code, tx in zip(codes, widths_ns)) / 1000
+        nominal.append(measure.nominal_width(sum_code_us))
+        print(f"cycle {cycle}: codes {tuple(codes)} tx {tuple(widths_ns)} ns, "
+              f"width {width:.1f} ns, nominal {nominal[-1]:.1f} ns")
+    figure("err_pct", measure.worst_error_pct(widths, nominal))
+
+    # recovery from the negative overload, and the lead-in against the same vector after it
+    after_overload, after_mid = vectors.NEURON_RECOVERY
+    if table[after_overload - 1] != table[after_mid - 1]:
+        raise ValueError(f"NEURON_RECOVERY cycles {after_overload} and {after_mid} hold different vectors")
+    figure("recovery_ns", abs(widths[after_overload - 1] - widths[after_mid - 1]))
+    if tuple(map(tuple, vectors.NEURON_LEAD_IN)) != tuple(map(tuple, table[0])):
+        raise ValueError("NEURON_LEAD_IN differs from the first measured cycle")
+    (lead_in,) = widths_of([0])
+    figure("lead_in_ns", abs(lead_in - widths[0]))
+
+
+def mac(widths_of, vectors):
+    table = [check_cycle(entry, position) for position, entry in enumerate(vectors.MAC)]
+    x = []
+    for position, (codes, widths_ns) in enumerate(table):
+        if any(code * tx for code, tx in zip(codes[1:], widths_ns[1:])):
+            raise ValueError(f"MAC vector {position}: only synapse 0 may be active, got {table[position]!r}")
+        x.append(codes[0] * widths_ns[0] / 1000)
+    cycles = range(1, len(table) + 1)
+    widths = widths_of(cycles)
+    for cycle, code_us, width in zip(cycles, x, widths):
+        print(f"cycle {cycle}: code x tx {code_us:g} code-us, width {width:.1f} ns")
+    error, slope, intercept = measure.best_fit_error_pct(x, widths)
+    figure("err_pct", error)
+    figure("slope_ns", slope)
+    figure("intercept_ns", intercept)
+
+
+def zero(widths_of, vectors):
+    cycle = int(vectors.ZERO_CYCLES)
+    (width,) = widths_of([cycle])
+    print(f"cycle {cycle}: width {width:.1f} ns")
+    figure("dev_pct", (width - 500.0) / measure.FULL_SCALE_NS * 100)
+
+
+def drift(widths_of, vectors):
+    cycles = range(int(vectors.DRIFT_FIRST), int(vectors.DRIFT_FIRST) + int(vectors.DRIFT_COUNT))
+    widths = widths_of(cycles)
+    print(f"cycles {cycles.start} to {cycles.stop - 1}: widths {min(widths):.1f} to {max(widths):.1f} ns")
+    figure("drift_pct", measure.drift_pct(widths))
+
+
+def startup(widths_of, vectors):
+    # cycle 0 counts here: the start-up deck has no reset preamble, and its cycles begin when the supply ramp ends
+    cycles = range(int(vectors.STARTUP_CYCLES))
+    widths = widths_of(cycles, float(vectors.STARTUP_T0))
+    print("widths " + " ".join(f"{width:.1f}" for width in widths) + " ns")
+    print(f"cycles = {measure.startup_cycles(widths)}")
+
+
+BENCHES = {"neuron": neuron, "mac": mac, "zero": zero, "drift": drift, "startup": startup}
+
+
+# MAIN
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise ValueError(f"usage: post.py {{{','.join(BENCHES)}}}, got {arguments!r}")
+    bench = BENCHES[arguments[0]]
+    vdd = float(environment("SIGNOFF_VDD"))
+    time, (py, phi2) = measure.read_wrdata(Path(environment("SIGNOFF_DIR")) / "py.dat", 2)
+    vectors = load_vectors()
+
+    def widths_of(cycles, t0=T0):
+        cycles = list(cycles)
+        widths = measure.cycle_widths(time, py, vdd, cycles, t0, PERIOD)
+        check_phi2(time, phi2, vdd, cycles, t0)
+        return widths
+
+    bench(widths_of, vectors)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError, KeyError, AttributeError, TypeError) as error:
+        sys.exit(f"post.py failed: {error}")

@@ -1,0 +1,47 @@
+# Input vectors of the whole-neuron benches, shared by bench/stimulus.py (which writes the decks)
+# and bench/post.py (which measures them). Each cycle is ((code0, code1, code2), (tx0, tx1, tx2) in ns).
+
+# NEURON
+# mixed three-synapse cycles; a negative overload (-48 code-us) is followed by +20 code-us, which
+# is repeated after a mid-scale cycle, so the two widths show whether the VPC recovers
+NEURON_LEAD_IN = ((5, -3, 7), (1000, 600, 400))
+NEURON = [
+    ((5, -3, 7), (1000, 600, 400)),        # +6.0, same as the lead-in
+    ((0, 0, 0), (1000, 1000, 1000)),        # zero weights, pulses present
+    ((-16, -16, -16), (1000, 1000, 1000)),  # -48, clips at 0
+    ((15, 5, 0), (1000, 1000, 0)),          # +20 after the negative overload
+    ((0, 0, 0), (0, 0, 0)),                 # mid-scale
+    ((15, 5, 0), (1000, 1000, 0)),          # +20 after mid-scale
+    ((-8, 4, -2), (750, 500, 1000)),        # -6.0
+    ((12, -10, 3), (300, 800, 900)),        # -1.7
+    ((-5, 9, 11), (200, 700, 500)),         # +10.8
+    ((15, 15, 15), (1000, 1000, 1000)),     # +45, clips at full scale
+]
+NEURON_RECOVERY = (4, 6)  # measured cycles compared for recovery from the negative overload
+
+# MAC
+# synapse 0 alone: every code at 1000 ns, then the full-scale codes at 125, 250 and 500 ns
+MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))
+MAC = [((code, 0, 0), (1000, 0, 0)) for code in range(-16, 16)]
+MAC += [((code, 0, 0), (tx, 0, 0)) for tx in (125, 250, 500) for code in (15, -16)]
+
+# ZERO WEIGHT
+# one lead-in cycle and two measured cycles with every weight at zero and full input pulses
+ZERO_VECTOR = ((0, 0, 0), (1000, 1000, 1000))
+ZERO_CYCLES = 2
+
+# DRIFT
+# fixed inputs; three lead-in cycles, then thirty counted
+DRIFT_VECTOR = ((7, -5, 3), (800, 600, 1000))
+DRIFT_FIRST = 3
+DRIFT_COUNT = 30
+
+# POWER
+# full-scale codes on all three synapses with 1 us pulses, both signs; averaged over four cycles
+POWER = [((15, 15, 15), (1000, 1000, 1000))] * 2 + [((-16, -16, -16), (1000, 1000, 1000))] * 2
+
+# START-UP
+# the supply ramps over STARTUP_T0 with the clocks stopped, then the cycles run without a reset first
+STARTUP_VECTOR = ((5, -3, 7), (1000, 600, 400))
+STARTUP_T0 = 10e-6
+STARTUP_CYCLES = 6
