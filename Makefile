@@ -14,7 +14,8 @@ $(DECKS): bench/stimulus.py bench/vectors.py
 
 # the main job: the whole neuron at typical, each PY width beside the nominal transfer
 neuron: decks
-	signoff sim signoff/lusmac.toml neuron --corner typ
+	signoff sim signoff/lusmac.toml neuron --corner typ --samples 0 --out build/neuron
+	cat build/neuron/spec/neuron/typ/post.log
 
 pytest:
 	python3 -m pytest -q tests

@@ -24,11 +24,8 @@ xint sum vint vcmx dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 xcsum sum 0 cparasitic c=150f
 
 * VINT LOAD
-* the shifter's follower on 16 P units; VS reaches VINT + 0.35 V, above a P cascode's range,
-* so the source is the bottom unit alone, as in the shifter
-xfola vs vbp vdd vdd sg13_lv_pmos w=0.5u l=4u m=16
-xfol 0 vint vs vs sg13_lv_pmos w=20u l=0.5u
-xfolw vint 0 cparasitic c=20f
+* the shifter itself, as in the neuron
+xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
 
 .control
 ac dec 40 1k 1g

@@ -31,7 +31,30 @@ Transfer: PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns). Ful
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (every block as transistors, estimated wire loads,
+no layout drawn yet), in the sign-off run made by `.ci/run` on this commit
+(`signoff run signoff/lusmac.toml`, ngspice 45, ihp-sg13g2 0.3.0). It ends SIGNOFF OPEN: every
+miss is listed in `signoff/pending`. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C;
+fast ff, 1.32 V, 85 C.
+
+| row | corner | figure | limit | status |
+|---|---|---|---|---|
+| function_typ, whole neuron against the nominal transfer | typ | 1.0 % FS | at most 3 | met |
+| function, same vectors | typ / slow / fast | 1.0 / 6.3 / 2.4 % FS | at most 5 | missed at slow, pending |
+| mac_error, one synapse, 38 points | typ / slow / fast | 9.2 / 9.3 / 2.1 % FS | at most 3 | missed, pending |
+| zero_weight, 30 mismatch samples | typ | -5.6 % FS (mean - 3 sigma) | within 4 | missed, pending |
+| drift, 30 cycles | fast | 0.34 % FS | at most 0.5 | met |
+| power, full-scale codes | typ | 7.1 uW | at most 8 | met |
+| stability, OTA loop with the reset closed | typ / slow / fast | 65.3 / 66.8 / 61.8 deg | at least 60 | met |
+| startup, cycles after the supply ramp | typ / slow / fast | 4 / 5 / 4 | at most 2 | missed, pending |
+| power_stretch | typ | 7.1 uW | at most 4 | stretch, missed |
+| mac_error_stretch | typ / slow / fast | 9.2 / 9.3 / 2.1 % FS | at most 1.5 | stretch, missed |
+
+The learning rows, the model agreement and the logic's rows have no bench yet: the real-number
+model, the update logic and its flow are not written. mac_error and drift are asked on the
+extracted array; the array is not drawn yet, so they are judged here on its schematic. The
+planted fault (tests/faults/short_compensation.patch, the integrator's compensation capacitor
+drawn at a tenth of its width) is caught by the stability row at every corner.
 
 ## Tools and commands
 

@@ -43,7 +43,7 @@
 | VINT at end of reset - VCM (mV) | 0.31 | 0.14 | 0.38 | scratch transient |
 | supply current, cell (uA) | 2.07 | 2.03 | 2.33 | scratch OP, with the 62.5 nA mid-scale sink |
 
-Offset, hand estimate from the brief's sigma(Vth) and the OP gm/I at tt (not simulated).
+Offset, hand estimate from the kit's sigma(Vth) coefficients and the OP gm/I at tt (not simulated).
 Input pair 0.40 mV, n2 mirror 0.65 mV, n1 mirror 0.74 mV, P mirror 0.49 mV: 1.17 mV in total,
 not counting the cascodes. The quarter stack gives 0.24/0.23/0.28 of a unit at tt/ss/ff.
 
@@ -52,5 +52,5 @@ not counting the cascodes. The quarter stack gives 0.24/0.23/0.28 of a unit at t
 - With the real bias, VCM is still 0.3-0.4 mV off at the end of PHI1 after the OTA's tail
   kick. Times 1 + Csum/Cint, that leaves 0.7-0.8 mV on VINT - VCM. The loop alone settles
   to 0.05 mV.
-- The shifter cell now uses a 50u/0.5u follower, where the brief gives 20u/0.5u. The benches
-  use the brief's load.
+- The figures above were taken with a 20u/0.5u follower as the VINT load; the shifter now has a
+  50u/0.5u follower, and bench/ota_loop.sp loads VINT with the shifter cell itself.
