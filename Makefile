@@ -1,9 +1,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
-DECKS := bench/neuron.sp bench/mac.sp bench/zero.sp bench/drift.sp bench/power.sp bench/startup.sp
+DECKS := bench/neuron.sp bench/zero.sp bench/drift.sp bench/power.sp bench/startup.sp
 
-.PHONY: all decks neuron pytest signoff test sweep-crossings clean
+.PHONY: all decks neuron pytest signoff test crossings clean
 
 all: decks
 
@@ -13,17 +13,27 @@ $(DECKS): bench/stimulus.py bench/vectors.py
 	python3 bench/stimulus.py
 
 # the main job: the whole neuron at typical, each PY width beside the nominal transfer
-neuron: decks
+neuron: decks layout
 	signoff sim signoff/lusmac.toml neuron --corner typ --samples 0 --out build/neuron
 	cat build/neuron/spec/neuron/typ/post.log
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: decks
+signoff: decks layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
 clean:
 	rm -rf build .pytest_cache
+
+# the drawn synapse array, built and measured against the two kit rules of our own script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_GDS := build/layout/lusmac_array.gds
+
+.PHONY: layout
+layout:
+	rm -f $(ARRAY_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lusmac_array.tcl < /dev/null
+	python3 layout/check_rules.py $(ARRAY_GDS)

@@ -5,7 +5,9 @@ vdd vdd 0 {vdd}
 ib vdd ibias 200n
 
 * CLOCKS, 500 ohm sources with 2 ns edges
-vphi1 phi1_s 0 pulse(0 {vdd} 1.1u 2n 2n 1.798u 3u)
+* PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float
+* in the operating point
+vphi1 phi1_s 0 pwl(0u {vdd} 0.049u {vdd} 0.051u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0 4.1u 0 4.102u {vdd} 5.9u {vdd} 5.902u 0 7.1u 0 7.102u {vdd} 8.9u {vdd} 8.902u 0 10.1u 0 10.102u {vdd} 11.9u {vdd} 11.902u 0 13.1u 0 13.102u {vdd} 14.9u {vdd} 14.902u 0 16.1u 0 16.102u {vdd} 17.9u {vdd} 17.902u 0 19.1u 0 19.102u {vdd} 20.9u {vdd} 20.902u 0 22.1u 0 22.102u {vdd} 23.9u {vdd} 23.902u 0 25.1u 0 25.102u {vdd} 26.9u {vdd} 26.902u 0 28.1u 0 28.102u {vdd} 29.9u {vdd} 29.902u 0 31.1u 0 31.102u {vdd} 32.9u {vdd} 32.902u 0 34.1u 0 34.102u {vdd} 35.9u {vdd} 35.902u 0 37.1u 0 37.102u {vdd} 38.9u {vdd} 38.902u 0 40.1u 0 40.102u {vdd} 41.9u {vdd} 41.902u 0 43.1u 0 43.102u {vdd} 44.9u {vdd} 44.902u 0 46.1u 0 46.102u {vdd} 47.9u {vdd} 47.902u 0 49.1u 0 49.102u {vdd} 50.9u {vdd} 50.902u 0 52.1u 0 52.102u {vdd} 53.9u {vdd} 53.902u 0 55.1u 0 55.102u {vdd} 56.9u {vdd} 56.902u 0 58.1u 0 58.102u {vdd} 59.9u {vdd} 59.902u 0 61.1u 0 61.102u {vdd} 62.9u {vdd} 62.902u 0 64.1u 0 64.102u {vdd} 65.9u {vdd} 65.902u 0 67.1u 0 67.102u {vdd} 68.9u {vdd} 68.902u 0 70.1u 0 70.102u {vdd} 71.9u {vdd} 71.902u 0 73.1u 0 73.102u {vdd} 74.9u {vdd} 74.902u 0 76.1u 0 76.102u {vdd} 77.9u {vdd} 77.902u 0 79.1u 0 79.102u {vdd} 80.9u {vdd} 80.902u 0 82.1u 0 82.102u {vdd} 83.9u {vdd} 83.902u 0 85.1u 0 85.102u {vdd} 86.9u {vdd} 86.902u 0 88.1u 0 88.102u {vdd} 89.9u {vdd} 89.902u 0 91.1u 0 91.102u {vdd} 92.9u {vdd} 92.902u 0 94.1u 0 94.102u {vdd} 95.9u {vdd} 95.902u 0 97.1u 0 97.102u {vdd} 98.9u {vdd} 98.902u 0)
 rphi1 phi1_s phi1 500
 vphi2 phi2_s 0 pulse({vdd} 0 1u 2n 2n 1.998u 3u)
 rphi2 phi2_s phi2 500

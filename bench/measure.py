@@ -32,6 +32,22 @@ def read_wrdata(path, columns):
     return time, [table[:, 2 * index + 1] for index in range(columns)]
 
 
+def read_loop(path):
+    """Read an ngspice wrdata table of one complex AC vector: returns frequency and the complex values."""
+    text = Path(path).read_text()
+    if not text.strip():
+        raise ValueError(f"{path}: empty file")
+    try:
+        table = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled table: {error}") from None
+    if table.shape[1] != 3:
+        raise ValueError(f"{path}: {table.shape[1]} columns, expected 3 (frequency, real, imaginary)")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
 # PULSE WIDTHS
 
 def pulse_width(t, v, threshold, start, stop):
@@ -107,10 +123,16 @@ def drift_pct(widths):
     return float(np.max(np.abs(widths - widths[0]))) / FULL_SCALE_NS * 100
 
 
-def startup_cycles(widths, tolerance_pct=0.5):
-    """Whole cycles before the width stays within tolerance of its settled (last) value."""
-    widths = _widths(widths, 4)
-    outside = np.abs(widths - widths[-1]) > tolerance_pct / 100 * FULL_SCALE_NS
+def startup_cycles(widths, tolerance_pct=0.5, settled=3):
+    """Whole cycles before the width stays within tolerance of its settled value, the mean of the
+    last `settled` widths; those must agree within the tolerance, or the deck was too short to tell."""
+    widths = _widths(widths, settled + 1)
+    tolerance = tolerance_pct / 100 * FULL_SCALE_NS
+    tail = widths[-settled:]
+    if np.ptp(tail) > tolerance:
+        raise ValueError(f"the last {settled} widths spread {np.ptp(tail):.1f} ns, more than the {tolerance:g} ns "
+                         "tolerance: not settled by the end of the deck")
+    outside = np.abs(widths - tail.mean()) > tolerance
     return int(np.nonzero(outside)[0][-1]) + 1 if outside.any() else 0
 
 
@@ -132,10 +154,12 @@ def phase_margin_deg(frequency, loop_gain):
         raise ValueError("loop gain never falls below 1")
 
     # unwrapped phase
-    # The loop gain may be given as T or as -T; the curve is shifted by a multiple of 180 deg so it
-    # starts within +-90 deg, which makes one low-frequency pole read as about 90 deg of margin.
+    # T is the return ratio of a negative-feedback loop, so it starts near 0 deg; one starting near
+    # 180 deg is positive feedback at low frequency, or a deck with its break reversed.
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 180 * np.round(phase[0] / 180)
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) >= 90:
+        raise ValueError(f"loop gain starts at {phase[0]:.0f} deg: not a negative-feedback return ratio")
 
     # interpolate in log f
     high, low = below[0] - 1, below[0]

@@ -5,7 +5,9 @@ vdd vdd 0 {vdd}
 ib vdd ibias 200n
 
 * CLOCKS, 500 ohm sources with 2 ns edges
-vphi1 phi1_s 0 pulse(0 {vdd} 1.1u 2n 2n 1.798u 3u)
+* PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float
+* in the operating point
+vphi1 phi1_s 0 pwl(0u {vdd} 0.049u {vdd} 0.051u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0 4.1u 0 4.102u {vdd} 5.9u {vdd} 5.902u 0 7.1u 0 7.102u {vdd} 8.9u {vdd} 8.902u 0 10.1u 0 10.102u {vdd} 11.9u {vdd} 11.902u 0 13.1u 0 13.102u {vdd} 14.9u {vdd} 14.902u 0 16.1u 0 16.102u {vdd} 17.9u {vdd} 17.902u 0 19.1u 0 19.102u {vdd} 20.9u {vdd} 20.902u 0 22.1u 0 22.102u {vdd} 23.9u {vdd} 23.902u 0 25.1u 0 25.102u {vdd} 26.9u {vdd} 26.902u 0 28.1u 0 28.102u {vdd} 29.9u {vdd} 29.902u 0 31.1u 0 31.102u {vdd} 32.9u {vdd} 32.902u 0)
 rphi1 phi1_s phi1 500
 vphi2 phi2_s 0 pulse({vdd} 0 1u 2n 2n 1.998u 3u)
 rphi2 phi2_s phi2 500

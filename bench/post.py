@@ -115,17 +115,28 @@ def startup(widths_of, vectors):
     print(f"cycles = {measure.startup_cycles(widths)}")
 
 
+def loop(folder):
+    frequency, gain = measure.read_loop(folder / "loop.dat")
+    margin, crossing = measure.phase_margin_deg(frequency, gain)
+    figure("pm_deg", margin)
+    figure("ugf_hz", crossing)
+
+
 BENCHES = {"neuron": neuron, "mac": mac, "zero": zero, "drift": drift, "startup": startup}
 
 
 # MAIN
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        raise ValueError(f"usage: post.py {{{','.join(BENCHES)}}}, got {arguments!r}")
+    if len(arguments) != 1 or arguments[0] not in [*BENCHES, "loop"]:
+        raise ValueError(f"usage: post.py {{{','.join([*BENCHES, 'loop'])}}}, got {arguments!r}")
+    folder = Path(environment("SIGNOFF_DIR"))
+    if arguments[0] == "loop":
+        loop(folder)
+        return
     bench = BENCHES[arguments[0]]
     vdd = float(environment("SIGNOFF_VDD"))
-    time, (py, phi2) = measure.read_wrdata(Path(environment("SIGNOFF_DIR")) / "py.dat", 2)
+    time, (py, phi2) = measure.read_wrdata(folder / "py.dat", 2)
     vectors = load_vectors()
 
     def widths_of(cycles, t0=T0):

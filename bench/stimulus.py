@@ -11,6 +11,7 @@ PERIOD = 3e-6
 EDGE = 2e-9
 PX_RISE = 0.30e-6
 WEIGHT_CHANGE = 0.15e-6
+PREAMBLE = 50e-9
 STEP = "5n"
 
 
@@ -56,6 +57,15 @@ def pulse_source(cycles, synapse, t0):
     return pwl(points)
 
 
+def phi1_source(count, t0):
+    """PHI1 high 0.10 to 1.90 us into each cycle, as pulse(0 vdd t0+0.1u 2n 2n 1.798u 3u), after a preamble."""
+    points = [(0, 1), (PREAMBLE - EDGE / 2, 1), (PREAMBLE + EDGE / 2, 0)]
+    for index in range(count):
+        rise = t0 + PERIOD * index + 0.1e-6
+        points += [(rise, 0), (rise + EDGE, 1), (rise + 1.8e-6, 1), (rise + 1.8e-6 + EDGE, 0)]
+    return pwl(points)
+
+
 def deck(title, cycles, reset_first=True, power=None, ramp=None):
     """cycles includes the lead-in. Cycle k starts at t0 + k x 3 us."""
     t0 = ramp if ramp else T0
@@ -65,10 +75,12 @@ def deck(title, cycles, reset_first=True, power=None, ramp=None):
     lines += [f"vdd vdd 0 pwl(0 0 {seconds(ramp)} {{vdd}})" if ramp else "vdd vdd 0 {vdd}"]
     lines += ["ib vdd ibias 200n", ""]
     lines += ["* CLOCKS, 500 ohm sources with 2 ns edges"]
-    lines += [f"vphi1 phi1_s 0 pulse(0 {{vdd}} {seconds(t0 + 0.1e-6)} 2n 2n 1.798u 3u)", "rphi1 phi1_s phi1 500"]
     if reset_first:
+        lines += ["* PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float",
+                  "* in the operating point", f"vphi1 phi1_s 0 {phi1_source(len(cycles), t0)}", "rphi1 phi1_s phi1 500"]
         lines += [f"vphi2 phi2_s 0 pulse({{vdd}} 0 {seconds(t0)} 2n 2n 1.998u 3u)"]
     else:
+        lines += [f"vphi1 phi1_s 0 pulse(0 {{vdd}} {seconds(t0 + 0.1e-6)} 2n 2n 1.798u 3u)", "rphi1 phi1_s phi1 500"]
         lines += [f"vphi2 phi2_s 0 pulse(0 {{vdd}} {seconds(t0 + 2e-6)} 2n 2n 0.998u 3u)"]
     lines += ["rphi2 phi2_s phi2 500", ""]
     lines += ["* INPUT PULSES AND WEIGHTS"]
@@ -91,9 +103,16 @@ def deck(title, cycles, reset_first=True, power=None, ramp=None):
     return "\n".join(lines) + "\n"
 
 
+def parts(table, count):
+    """Consecutive slices of a vector table, as even as whole slices allow."""
+    if not 1 <= count <= len(table):
+        raise ValueError(f"cannot cut {len(table)} vectors into {count} parts")
+    size = -(-len(table) // count)
+    return [table[start:start + size] for start in range(0, len(table), size)]
+
+
 DECKS = {
     "neuron.sp": lambda: deck("whole neuron, mixed vectors", [vectors.NEURON_LEAD_IN, *vectors.NEURON]),
-    "mac.sp": lambda: deck("multiply-accumulate linearity, synapse 0", [vectors.MAC_LEAD_IN, *vectors.MAC]),
     "zero.sp": lambda: deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + vectors.ZERO_CYCLES)),
     "drift.sp": lambda: deck("drift with fixed inputs", [vectors.DRIFT_VECTOR] * (vectors.DRIFT_FIRST + vectors.DRIFT_COUNT)),
     "power.sp": lambda: deck("average power, full-scale codes", [vectors.POWER[0], *vectors.POWER], power=(1, 1 + len(vectors.POWER))),

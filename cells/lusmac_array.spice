@@ -59,8 +59,7 @@ XS2G3U5 SUM DUMP S2_UP3 S2_DN3 VBN VBNC VBP VBPC VDD VSS lusmac_unit
 XS2G3U6 SUM DUMP S2_UP3 S2_DN3 VBN VBNC VBP VBPC VDD VSS lusmac_unit
 XS2G3U7 SUM DUMP S2_UP3 S2_DN3 VBN VBNC VBP VBPC VDD VSS lusmac_unit
 
-* WIRE LOADS
-* SUM and DUMP run the length of the 48-unit array, about 250 um of Metal2 each
-XCS SUM VSS cparasitic c=50f
-XCD DUMP VSS cparasitic c=50f
+* The drawn array (layout/lusmac_array.tcl) carries the wiring, so this schematic has no
+* estimated wire loads. Its dummy ring is drawn as shorted devices, which LVS drops, so the
+* dummies are not in this schematic.
 .ends

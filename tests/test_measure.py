@@ -129,12 +129,25 @@ def test_best_fit_both_orders():
 def test_startup_cycles():
     assert measure.startup_cycles([500, 501, 499, 500]) == 0
     assert measure.startup_cycles([600, 520, 502, 500, 500]) == 2
-    assert measure.startup_cycles([600, 500, 520, 500, 500]) == 3
-    # tolerance is 0.5% FS = 5 ns
+    assert measure.startup_cycles([600, 500, 520, 500, 500, 500]) == 3
+    assert measure.startup_cycles([400, 480, 498, 500, 500]) == 2
+    # tolerance is 0.5% FS = 5 ns, about the mean of the last three
     assert measure.startup_cycles([506, 500, 500, 500]) == 1
     assert measure.startup_cycles([504, 500, 500, 500]) == 0
+    assert measure.startup_cycles([500, 510, 510, 510]) == 1
     with pytest.raises(ValueError):
         measure.startup_cycles([600, 500, 500])
+
+
+@pytest.mark.parametrize("widths", [
+    [900, 700, 600, 540, 510, 500],  # still falling 40 ns in the last three cycles
+    [100, 300, 400, 460, 490, 500],  # still rising
+    [500, 500, 500, 506],  # one late jump
+    [500, 500, 494, 500],
+])
+def test_startup_fails_unless_settled(widths):
+    with pytest.raises(ValueError, match="not settled"):
+        measure.startup_cycles(widths)
 
 
 # LOOP STABILITY
@@ -154,9 +167,22 @@ def test_phase_margin_matches_formula(pole_hz, about):
     crossing = brentq(lambda x: abs(poles(x, 1000, *pole_hz)) - 1, 1, 1e9)
     margin = 180 - sum(np.degrees(np.arctan(crossing / p)) for p in pole_hz)
     assert margin == pytest.approx(about, abs=1)
-    for sign in (1, -1):  # T or -T
-        result, found = measure.phase_margin_deg(f, sign * poles(f, 1000, *pole_hz))
-        assert result == pytest.approx(margin, abs=0.1) and found == pytest.approx(crossing, rel=0.01)
+    result, found = measure.phase_margin_deg(f, poles(f, 1000, *pole_hz))
+    assert result == pytest.approx(margin, abs=0.1) and found == pytest.approx(crossing, rel=0.01)
+    with pytest.raises(ValueError, match="negative-feedback"):
+        measure.phase_margin_deg(f, -poles(f, 1000, *pole_hz))  # positive feedback, or a reversed break
+
+
+def test_read_loop(tmp_path):
+    f = np.logspace(3, 7, 50)
+    gain = poles(f, 1000, 1e3, 1e6)
+    np.savetxt(tmp_path / "loop.dat", np.column_stack([f, gain.real, gain.imag]), fmt=" %.9e")
+    frequency, read = measure.read_loop(tmp_path / "loop.dat")
+    assert np.allclose(frequency, f) and np.allclose(read, gain, rtol=1e-6)
+    for text in ["", "1e3 1 0 0\n1e4 1 0 0\n", "1e3 1 0\n1e4 nan 0\n", "1e3 1 0\n1e4 1 x\n"]:
+        (tmp_path / "loop.dat").write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_loop(tmp_path / "loop.dat")
 
 
 def test_phase_margin_rejects_no_crossing():
@@ -211,3 +237,19 @@ def test_post_fails_on_bad_input(tmp_path):
     assert fails("nonsense") and fails("zero", SIGNOFF_DIR=None) and fails("zero", SIGNOFF_VDD="1.2V")
     assert fails("zero", LUSMAC_VECTORS=str(tmp_path / "absent.py"))
     assert run_post("zero", tmp_path)[0].returncode == 0
+
+
+def test_post_loop(tmp_path):
+    f = np.logspace(3, 9, 400)
+    gain = poles(f, 1000, 1e3, SECOND_POLE)
+    np.savetxt(tmp_path / "loop.dat", np.column_stack([f, gain.real, gain.imag]), fmt=" %.9e")
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    crossing = brentq(lambda x: abs(poles(x, 1000, 1e3, SECOND_POLE)) - 1, 1e3, 1e9)
+    assert figures["pm_deg"] == pytest.approx(45, abs=0.2) and figures["ugf_hz"] == pytest.approx(crossing, rel=0.01)
+    np.savetxt(tmp_path / "loop.dat", np.column_stack([f, -gain.real, -gain.imag]), fmt=" %.9e")
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode != 0 and not figures
+    (tmp_path / "loop.dat").unlink()
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode != 0 and not figures

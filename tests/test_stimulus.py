@@ -47,3 +47,24 @@ def test_mac_vectors_cover_the_row():
     x = sorted(codes[0] * widths[0] for codes, widths in vectors.MAC)
     assert len(vectors.MAC) == 38 and x[0] == -16000 and x[-1] == 15000
     assert all(codes[1:] == (0, 0) for codes, _ in vectors.MAC)
+
+
+def test_parts_are_consecutive_and_even():
+    table = list(range(38))
+    slices = stimulus.parts(table, 5)
+    assert [len(part) for part in slices] == [8, 8, 8, 8, 6]
+    assert [item for part in slices for item in part] == table
+    assert stimulus.parts(table, 1) == [table]
+    for count in (0, 39):
+        with pytest.raises(ValueError):
+            stimulus.parts(table, count)
+
+
+def test_phi1_starts_high_then_keeps_the_cycle():
+    text = stimulus.phi1_source(2, 1e-6)
+    values = re.findall(r"([\d.]+)u (\{vdd\}|0)", text)
+    corners = [(float(time), level != "0") for time, level in values]
+    assert corners[0] == (0.0, True)
+    # 50 % crossings: the preamble ends at 50 ns; each cycle is high 0.101 to 1.901 us after its start
+    middles = [(a[0] + b[0]) / 2 for a, b in zip(corners, corners[1:]) if a[1] != b[1]]
+    assert middles == pytest.approx([0.05, 1.101, 2.901, 4.101, 5.901])

@@ -10,6 +10,8 @@ NEURON_RECOVERY = (5, 3)
 
 # code x tx from 0 to 2 code-us
 MAC = [((code, 0, 0), (500, 0, 0)) for code in range(5)]
+MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))
+MAC_PARTS = 2
 
 ZERO_CYCLES = 3
 DRIFT_FIRST = 1

@@ -1,0 +1,88 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import measure
+import post
+import stimulus
+
+HERE = Path(__file__).resolve().parent
+TOP = HERE.parent / "cells" / "lusmac_neuron.spice"
+TOP_INCLUDE = ".include ../cells/lusmac_neuron.spice"
+
+# ngspice says this when gmin and source stepping have both failed and the operating point
+# comes from a transient instead; such a start may hide a floating or unsettled node
+FALLBACK = "Transient op started"
+ERROR = re.compile(r"^\s*(error\b|.*\baborted\b)", re.IGNORECASE | re.MULTILINE)
+
+
+# DECKS
+
+def assemble(deck, header, netlist):
+    """A stimulus deck made to run alone: the corner's header and cells, then the wiring-only top."""
+    title, body = deck.split("\n", 1)
+    if TOP_INCLUDE not in body:
+        raise ValueError(f"deck '{title}' does not include the neuron top")
+    body = body.replace(TOP_INCLUDE, f".include {TOP}")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def simulate(folder):
+    ngspice = os.environ.get("LUSMAC_NGSPICE", "ngspice")
+    with open(folder / "run.log", "w") as log:
+        code = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text()
+    if code:
+        raise RuntimeError(f"{folder.name}: ngspice exited with {code}, see {folder / 'run.log'}")
+    error = ERROR.search(text)
+    if error:
+        raise RuntimeError(f"{folder.name}: ngspice reported '{error.group(0).strip()}'")
+    if FALLBACK in text:
+        raise RuntimeError(f"{folder.name}: the operating point converged only by ngspice's transient fallback")
+
+
+# MAC
+
+def mac(folder, header, netlist, vdd, vectors):
+    slices = stimulus.parts(vectors.MAC, int(vectors.MAC_PARTS))
+    folders = []
+    for index, cycles in enumerate(slices, start=1):
+        part = folder / f"part{index}"
+        part.mkdir(parents=True, exist_ok=True)
+        deck = stimulus.deck(f"multiply-accumulate linearity, synapse 0, part {index} of {len(slices)}",
+                             [vectors.MAC_LEAD_IN, *cycles])
+        (part / "run.sp").write_text(assemble(deck, header, netlist))
+        folders.append(part)
+
+    # one single-threaded ngspice a part
+    with ThreadPoolExecutor(max_workers=min(len(folders), os.cpu_count() or 1)) as pool:
+        for outcome in [pool.submit(simulate, part) for part in folders]:
+            outcome.result()
+
+    # cycle 0 of each part is its lead-in
+    widths = []
+    for part, cycles in zip(folders, slices):
+        time, (py, phi2) = measure.read_wrdata(part / "py.dat", 2)
+        measured = range(1, len(cycles) + 1)
+        post.check_phi2(time, phi2, vdd, measured)
+        widths += measure.cycle_widths(time, py, vdd, measured)
+    post.mac(lambda cycles: [widths[cycle - 1] for cycle in cycles], vectors)
+
+
+# MAIN
+
+def main(arguments):
+    if arguments != ["mac"]:
+        raise ValueError(f"usage: parts.py mac, got {arguments!r}")
+    mac(Path(post.environment("SIGNOFF_DIR")), post.environment("SIGNOFF_HEADER"), post.environment("SIGNOFF_NETLIST"),
+        float(post.environment("SIGNOFF_VDD")), post.load_vectors())
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError, KeyError, AttributeError, TypeError, RuntimeError) as error:
+        sys.exit(f"parts.py failed: {error}")
