@@ -37,3 +37,17 @@ layout:
 	rm -f $(ARRAY_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lusmac_array.tcl < /dev/null
 	python3 layout/check_rules.py $(ARRAY_GDS)
+
+# the block benches at the crossings of the specification's ranges, outside CI (notes/crossings.md)
+CROSSING_CORNERS := ss_high_cold ss_low_hot ff_low_hot ff_low_cold ss_bcs ff_wcs
+CROSSING_BENCHES := array vpc_slope shifter_op ota_loop vcm_loop dump_loop bias_start neuron
+JOBS ?= 4
+
+.PHONY: crossings
+crossings: decks layout
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
+	| xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/lusmac_crossings.toml $$0 --corner $$1 --samples 0 \
+	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1: $$(head -n 1 build/crossings/$$0-$$1.log)"' \
+	| sort > build/crossings/summary.txt
+	cat build/crossings/summary.txt

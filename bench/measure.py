@@ -86,6 +86,39 @@ def cycle_widths(t, v, vdd, cycles, t0=1e-6, period=3e-6):
     return widths
 
 
+def falling_edge(t, v, threshold, start, stop):
+    """Time of the first fall of v through threshold within [start, stop], interpolated."""
+    window = np.nonzero((t >= start) & (t <= stop))[0]
+    for index in window[1:]:
+        if v[index - 1] >= threshold > v[index]:
+            return float(t[index - 1] + (v[index - 1] - threshold) / (v[index - 1] - v[index]) * (t[index] - t[index - 1]))
+    raise ValueError(f"no fall through {threshold:g} between {start:g} and {stop:g} s")
+
+
+def zero_split(t, vint, vcm, vs, vref, vc, py_time, py, vdd, begin, sample_fall=1.901e-6):
+    """Where a cycle's PY width comes from: the integrator's output and the follower's offset just
+    before the sampling edge, the step of the sampled node at the edge, the discharge slope fitted
+    on VC, and the comparator's delay from VC = VREF to PY falling."""
+    edge = begin + sample_fall
+    before = edge - 5e-9
+
+    def at(y, x):
+        return float(np.interp(x, t, y))
+
+    integrator = at(vint, before) - at(vcm, before)
+    follower = at(vs, before) - at(vref, before) - integrator
+    cross = falling_edge(t, vc - vref, 0.0, edge, begin + 3.05e-6)
+    ramp = (t > edge + 30e-9) & (t < cross - 30e-9)
+    if np.count_nonzero(ramp) < 3:
+        raise ValueError(f"the discharge ends {1e9 * (cross - edge):.0f} ns after the edge: too short to fit")
+    slope, start = np.polyfit(t[ramp] - edge, vc[ramp], 1)
+    if slope >= 0:
+        raise ValueError("VC does not fall after the sampling edge")
+    return {"slope_mv_per_ns": -slope * 1e-6, "integrator_mv": 1e3 * integrator, "follower_mv": 1e3 * follower,
+            "sample_mv": 1e3 * (start - at(vs, before)), "comparator_ns": 1e9 * (falling_edge(py_time, py, vdd / 2, cross, begin + 3.05e-6) - cross),
+            "start_mv": 1e3 * (start - at(vref, before))}
+
+
 # TRANSFER AND ERRORS
 
 def nominal_width(sum_code_us, gain_ns=25.0, mid_ns=500.0, full_ns=1000.0):

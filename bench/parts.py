@@ -69,7 +69,7 @@ def mac(folder, header, netlist, vdd, vectors):
         measured = range(1, len(cycles) + 1)
         post.check_phi2(time, phi2, vdd, measured)
         widths += measure.cycle_widths(time, py, vdd, measured)
-    post.mac(lambda cycles: [widths[cycle - 1] for cycle in cycles], vectors)
+    post.mac(lambda cycles: [widths[cycle - 1] for cycle in cycles], vectors, None)
 
 
 # MAIN

@@ -53,7 +53,7 @@ def figure(name, value):
 
 # BENCHES
 
-def neuron(widths_of, vectors):
+def neuron(widths_of, vectors, run=None):
     table = [check_cycle(entry, position) for position, entry in enumerate(vectors.NEURON)]
     cycles = range(1, len(table) + 1)
     widths = widths_of(cycles)
@@ -76,7 +76,7 @@ def neuron(widths_of, vectors):
     figure("lead_in_ns", abs(lead_in - widths[0]))
 
 
-def mac(widths_of, vectors):
+def mac(widths_of, vectors, run=None):
     table = [check_cycle(entry, position) for position, entry in enumerate(vectors.MAC)]
     x = []
     for position, (codes, widths_ns) in enumerate(table):
@@ -93,21 +93,33 @@ def mac(widths_of, vectors):
     figure("intercept_ns", intercept)
 
 
-def zero(widths_of, vectors):
+def zero(widths_of, vectors, run):
     cycle = int(vectors.ZERO_CYCLES)
     (width,) = widths_of([cycle])
+
+    # the same width split by block, in ns of PY at this sample's own slope
+    time, probes = measure.read_wrdata(run["folder"] / "probes.dat", 5)
+    split = measure.zero_split(time, *probes, run["time"], run["py"], run["vdd"], T0 + PERIOD * cycle)
+    slope = split["slope_mv_per_ns"]
+
     print(f"cycle {cycle}: width {width:.1f} ns")
     figure("dev_pct", (width - 500.0) / measure.FULL_SCALE_NS * 100)
+    figure("slope_mv_per_ns", slope)
+    for block in ("integrator", "follower", "sample"):
+        figure(f"{block}_ns", split[f"{block}_mv"] / slope)
+    figure("comparator_ns", split["comparator_ns"])
+    # PY rises 100 ns after the sampling edge, at PHI2
+    figure("closure_ns", split["start_mv"] / slope + split["comparator_ns"] - 100 - width)
 
 
-def drift(widths_of, vectors):
+def drift(widths_of, vectors, run=None):
     cycles = range(int(vectors.DRIFT_FIRST), int(vectors.DRIFT_FIRST) + int(vectors.DRIFT_COUNT))
     widths = widths_of(cycles)
     print(f"cycles {cycles.start} to {cycles.stop - 1}: widths {min(widths):.1f} to {max(widths):.1f} ns")
     figure("drift_pct", measure.drift_pct(widths))
 
 
-def startup(widths_of, vectors):
+def startup(widths_of, vectors, run=None):
     # cycle 0 counts here: the start-up deck has no reset preamble, and its cycles begin when the supply ramp ends
     cycles = range(int(vectors.STARTUP_CYCLES))
     widths = widths_of(cycles, float(vectors.STARTUP_T0))
@@ -145,7 +157,7 @@ def main(arguments):
         check_phi2(time, phi2, vdd, cycles, t0)
         return widths
 
-    bench(widths_of, vectors)
+    bench(widths_of, vectors, {"folder": folder, "vdd": vdd, "time": time, "py": py})
 
 
 if __name__ == "__main__":

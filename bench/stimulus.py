@@ -66,7 +66,7 @@ def phi1_source(count, t0):
     return pwl(points)
 
 
-def deck(title, cycles, reset_first=True, power=None, ramp=None):
+def deck(title, cycles, reset_first=True, power=None, ramp=None, probes=()):
     """cycles includes the lead-in. Cycle k starts at t0 + k x 3 us."""
     t0 = ramp if ramp else T0
     stop = t0 + PERIOD * len(cycles) + 0.1e-6
@@ -92,13 +92,13 @@ def deck(title, cycles, reset_first=True, power=None, ramp=None):
             lines += [f"v{name} {name}_s 0 {weight_source(cycles, synapse, bit, t0)}", f"r{name} {name}_s {name} 500"]
     pins = " ".join(f"w{synapse}_{bit}" for synapse in range(3) for bit in range(4, -1, -1))
     lines += ["", "* NEURON", ".include ../cells/lusmac_neuron.spice", f"xdut vdd 0 ibias phi1 phi2 px0 px1 px2 {pins} py lusmac_neuron", "cpy py 0 20f", ""]
-    lines += [".control", "save v(py) v(phi2)" + " v(vdd) i(vdd)" * bool(power), f"tran {STEP} {seconds(stop)}"]
+    lines += [".control", " ".join(["save v(py) v(phi2)" + " v(vdd) i(vdd)" * bool(power), *probes]), f"tran {STEP} {seconds(stop)}"]
     if power:
         # the supply source also feeds the bias current source, so both are counted
         start, end = (t0 + PERIOD * cycle for cycle in power)
         lines += ["let supply_uw = -v(vdd) * i(vdd) * 1e6", f"meas tran avg_uw avg supply_uw from={seconds(start)} to={seconds(end)}"]
     else:
-        lines += ["wrdata py.dat v(py) v(phi2)"]
+        lines += ["wrdata py.dat v(py) v(phi2)"] + [" ".join(["wrdata probes.dat", *probes])] * bool(probes)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,7 +113,8 @@ def parts(table, count):
 
 DECKS = {
     "neuron.sp": lambda: deck("whole neuron, mixed vectors", [vectors.NEURON_LEAD_IN, *vectors.NEURON]),
-    "zero.sp": lambda: deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + vectors.ZERO_CYCLES)),
+    "zero.sp": lambda: deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + vectors.ZERO_CYCLES),
+                            probes=vectors.ZERO_PROBES),
     "drift.sp": lambda: deck("drift with fixed inputs", [vectors.DRIFT_VECTOR] * (vectors.DRIFT_FIRST + vectors.DRIFT_COUNT)),
     "power.sp": lambda: deck("average power, full-scale codes", [vectors.POWER[0], *vectors.POWER], power=(1, 1 + len(vectors.POWER))),
     "startup.sp": lambda: deck("start-up after a supply ramp, no reset first", [vectors.STARTUP_VECTOR] * vectors.STARTUP_CYCLES,

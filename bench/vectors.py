@@ -31,6 +31,8 @@ MAC_PARTS = 5
 # one lead-in cycle and two measured cycles with every weight at zero and full input pulses
 ZERO_VECTOR = ((0, 0, 0), (1000, 1000, 1000))
 ZERO_CYCLES = 2
+# integrator output, VCM, follower output, replica, sampled node: the split of each sample by block
+ZERO_PROBES = ("v(xdut.vint)", "v(xdut.vcm)", "v(xdut.vs)", "v(xdut.vref)", "v(xdut.xvpc.vc)")
 
 # DRIFT
 # fixed inputs; three lead-in cycles, then thirty counted

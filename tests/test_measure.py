@@ -195,6 +195,18 @@ def test_phase_margin_rejects_no_crossing():
 
 # POST END TO END
 
+def zero_probes(path, begin, integrator=0.100, follower=0.002, step=0.001, slope=0.25e6, stop=None):
+    """VINT, VCM, VS, VREF and VC of one zero-weight cycle; VC ramps down from the sampling edge."""
+    edge = begin + 1.901 * US
+    t = np.union1d(np.arange(0.0, stop or begin + 3.1 * US, 5 * NS), [edge])
+    vcm = np.full_like(t, 0.30)
+    vint = vcm + integrator
+    vref = np.full_like(t, 0.60)
+    vs = vref + integrator + follower
+    vc = np.where(t <= edge, vs, vs + step - slope * (t - edge))
+    write_wrdata(path, t, vint, vcm, vs, vref, vc)
+
+
 def run_post(bench, folder, **extra):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_CORNER="typ",
                LUSMAC_VECTORS=str(ROOT / "tests/cases/vectors_example.py"))
@@ -210,12 +222,16 @@ def run_post(bench, folder, **extra):
     ("neuron", [800, 603, 454.5, 500, 1000, 497], {"err_pct": 0.8, "recovery_ns": 3, "lead_in_ns": 197}),
     ("mac", [800, 500 + 3, 512.5 - 4, 525 - 1, 537.5 + 2, 550, 900],
      {"err_pct": 0.4, "slope_ns": 25, "intercept_ns": 500}),
-    ("zero", [800, 500, 500, 487, 700], {"dev_pct": -1.3}),
+    # VC starts 103 mV above VREF at 0.25 mV/ns, so it crosses 412 ns after the edge, 174 ns before PY
+    # falls; the synthetic PY rises at 2.000 us, 1 ns before the deck's PHI2
+    ("zero", [800, 500, 500, 487, 700], {"dev_pct": -1.3, "slope_mv_per_ns": 0.25, "integrator_ns": 400,
+                                         "follower_ns": 8, "sample_ns": 4, "comparator_ns": 174, "closure_ns": -1}),
     ("drift", [800, 500, 506, 497, 501, 700], {"drift_pct": 0.6}),
     ("startup", [900, 540, 503, 500, 500, 500, 700], {"cycles": 2}),
 ])
 def test_post(tmp_path, bench, widths, expected):
     write_wrdata(tmp_path / "py.dat", *cycle_pulses(widths))
+    zero_probes(tmp_path / "probes.dat", 10 * US, stop=16.1 * US)
     result, figures = run_post(bench, tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx(expected, abs=1e-4)
@@ -234,6 +250,12 @@ def test_post_fails_on_bad_input(tmp_path):
     write_wrdata(tmp_path / "py.dat", t, py, np.zeros_like(t))  # PHI2 never high
     assert fails("zero")
     write_wrdata(tmp_path / "py.dat", *cycle_pulses([800, 500, 500, 487]))
+    assert fails("zero")  # no probes.dat
+    zero_probes(tmp_path / "probes.dat", 10 * US, slope=-0.25e6)
+    assert fails("zero")  # VC rises after the edge
+    zero_probes(tmp_path / "probes.dat", 10 * US, integrator=-0.2)
+    assert fails("zero")  # VC starts below VREF and never crosses
+    zero_probes(tmp_path / "probes.dat", 10 * US)
     assert fails("nonsense") and fails("zero", SIGNOFF_DIR=None) and fails("zero", SIGNOFF_VDD="1.2V")
     assert fails("zero", LUSMAC_VECTORS=str(tmp_path / "absent.py"))
     assert run_post("zero", tmp_path)[0].returncode == 0
