@@ -122,9 +122,18 @@ def drift(widths_of, vectors, run=None):
 def startup(widths_of, vectors, run=None):
     # cycle 0 counts here: the start-up deck has no reset preamble, and its cycles begin when the supply ramp ends
     cycles = range(int(vectors.STARTUP_CYCLES))
-    widths = widths_of(cycles, float(vectors.STARTUP_T0))
+    t0 = float(vectors.STARTUP_T0)
+    widths = widths_of(cycles, t0)
+    count = measure.startup_cycles(widths)
+
+    # each bias net 50 ns into cycle 1, before any clock edge, against the same phase of the last cycle
+    time, probes = measure.read_wrdata(run["folder"] / "probes.dat", len(vectors.STARTUP_PROBES))
+    early, late = t0 + PERIOD + 50e-9, t0 + PERIOD * (cycles.stop - 1) + 50e-9
     print("widths " + " ".join(f"{width:.1f}" for width in widths) + " ns")
-    print(f"cycles = {measure.startup_cycles(widths)}")
+    print(f"cycles = {count}")
+    for name, values in zip(vectors.STARTUP_PROBES, probes):
+        net = name[2:-1].split(".")[-1]
+        figure(f"{net}_mv", 1e3 * (np.interp(early, time, values) - np.interp(late, time, values)))
 
 
 def loop(folder):

@@ -54,8 +54,9 @@ xdut vdd 0 ibias phi1 phi2 px0 px1 px2 w0_4 w0_3 w0_2 w0_1 w0_0 w1_4 w1_3 w1_2 w
 cpy py 0 20f
 
 .control
-save v(py) v(phi2)
+save v(py) v(phi2) v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(xdut.dump) v(xdut.xbias.vg) v(xdut.xint.vcn)
 tran 5n 28.1u
 wrdata py.dat v(py) v(phi2)
+wrdata probes.dat v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(xdut.dump) v(xdut.xbias.vg) v(xdut.xint.vcn)
 .endc
 .end

@@ -118,7 +118,7 @@ DECKS = {
     "drift.sp": lambda: deck("drift with fixed inputs", [vectors.DRIFT_VECTOR] * (vectors.DRIFT_FIRST + vectors.DRIFT_COUNT)),
     "power.sp": lambda: deck("average power, full-scale codes", [vectors.POWER[0], *vectors.POWER], power=(1, 1 + len(vectors.POWER))),
     "startup.sp": lambda: deck("start-up after a supply ramp, no reset first", [vectors.STARTUP_VECTOR] * vectors.STARTUP_CYCLES,
-                               reset_first=False, ramp=vectors.STARTUP_T0),
+                               reset_first=False, ramp=vectors.STARTUP_T0, probes=vectors.STARTUP_PROBES),
 }
 
 

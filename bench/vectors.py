@@ -49,3 +49,6 @@ POWER = [((15, 15, 15), (1000, 1000, 1000))] * 2 + [((-16, -16, -16), (1000, 100
 STARTUP_VECTOR = ((5, -3, 7), (1000, 600, 400))
 STARTUP_T0 = 10e-6
 STARTUP_CYCLES = 6
+# the bias nets, compared one cycle after the ramp with the last cycle at the same phase
+STARTUP_PROBES = ("v(ibias)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbpc)", "v(xdut.vcm)", "v(xdut.dump)",
+                  "v(xdut.xbias.vg)", "v(xdut.xint.vcn)")

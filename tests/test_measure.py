@@ -227,11 +227,16 @@ def run_post(bench, folder, **extra):
     ("zero", [800, 500, 500, 487, 700], {"dev_pct": -1.3, "slope_mv_per_ns": 0.25, "integrator_ns": 400,
                                          "follower_ns": 8, "sample_ns": 4, "comparator_ns": 174, "closure_ns": -1}),
     ("drift", [800, 500, 506, 497, 501, 700], {"drift_pct": 0.6}),
-    ("startup", [900, 540, 503, 500, 500, 500, 700], {"cycles": 2}),
+    # the probes settle at 5 us: 2 mV high and 3 mV low 50 ns into cycle 1 (4.05 us)
+    ("startup", [900, 540, 503, 500, 500, 500, 700], {"cycles": 2, "vbn_mv": 2, "vg_mv": -3}),
 ])
 def test_post(tmp_path, bench, widths, expected):
     write_wrdata(tmp_path / "py.dat", *cycle_pulses(widths))
-    zero_probes(tmp_path / "probes.dat", 10 * US, stop=16.1 * US)
+    if bench == "startup":
+        t = np.arange(0, 22.1 * US, 10 * NS)
+        write_wrdata(tmp_path / "probes.dat", t, np.where(t < 5 * US, 0.502, 0.5), np.where(t < 5 * US, 0.297, 0.3))
+    else:
+        zero_probes(tmp_path / "probes.dat", 10 * US, stop=16.1 * US)
     result, figures = run_post(bench, tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx(expected, abs=1e-4)

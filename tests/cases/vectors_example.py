@@ -18,3 +18,4 @@ DRIFT_FIRST = 1
 DRIFT_COUNT = 4
 STARTUP_CYCLES = 6
 STARTUP_T0 = 1e-6
+STARTUP_PROBES = ("v(vbn)", "v(xdut.xbias.vg)")
