@@ -10,12 +10,14 @@ ib vdd ibias 200n
 xbias ibias vbn vbp vbpc vcm dump vdd 0 lusmac_bias
 
 * CLOCKS
-* PHI2 high until 1 us; cycle n starts at 1 + 3n us: PHI1 0.1..1.9 us, PHI2 2.0..3.0 us
+* PHI2 high until 1 us; cycle n starts at 1 + 3n us: PHI1 0.1..1.9 us, PHI2 2.0..3.0 us.
+* PHI1 is also high until 0.9 us: with PHI1 low at t = 0 the sampled node floats and the
+* operating point at fast converged only by source stepping; tied to VS it needs none
 vphi2 p2src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0
 + 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0 9u 0 9.002u {vdd} 10u {vdd} 10.002u 0
 + 12u 0 12.002u {vdd} 13u {vdd} 13.002u 0 15u 0 15.002u {vdd} 16.4u {vdd} 16.402u 0)
 rphi2 p2src phi2 500
-vphi1 p1src 0 pwl(0 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0
+vphi1 p1src 0 pwl(0 {vdd} 0.9u {vdd} 0.902u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0
 + 4.1u 0 4.102u {vdd} 5.9u {vdd} 5.902u 0 7.1u 0 7.102u {vdd} 8.9u {vdd} 8.902u 0
 + 10.1u 0 10.102u {vdd} 11.9u {vdd} 11.902u 0 13.1u 0 13.102u {vdd} 14.9u {vdd} 14.902u 0)
 rphi1 p1src phi1 500
@@ -28,14 +30,17 @@ rint vsrc vint 500
 
 * BLOCKS
 xshifter vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
-xvpc vs vref phi1 phi2 py vbn ibias vbp vbpc vdd 0 lusmac_vpc
+* the VPC has its own supply source so that its current can be read
+vsupv vddv 0 {vdd}
+xvpc vs vref phi1 phi2 py vbn ibias vbp vbpc vddv 0 lusmac_vpc
 xload py 0 cparasitic c=20f
 
 * MEASUREMENTS
 * A failed measure keeps an old value, so each is preset to -1 and checked; the deck stops
-* with exit code 2 if any printed figure lost its input
+* with exit code 2 if any printed figure lost its input, or if PY of a point did not rise
+* with its own PHI2
 .control
-save v(xvpc.vc) v(vref) v(py) v(phi1) v(vdd)
+save v(xvpc.vc) v(vref) v(py) v(phi1) v(vdd) i(vsupv)
 tran 1n 16.45u
 let vd = v(xvpc.vc) - v(vref)
 let pyl = v(py) / v(vdd)
@@ -61,7 +66,7 @@ if ta < 0 or tb < 0 or tc < 0 or te < 0 or tf < 0 or tg < 0
   quit 2
 end
 let slope_mv_per_ns = 0.15 / (tb - ta) * 1e-6
-let cvc_top_vs_bottom_pct = ((tg - tf) / (te - tc) - 1) * 100
+let cvc_top_vs_bottom_pct = ((te - tc) / (tg - tf) - 1) * 100
 print slope_mv_per_ns cvc_top_vs_bottom_pct
 
 * POINT 15
@@ -80,7 +85,7 @@ if t1_15 < 0
 end
 let t10_15 = t1_15 + 10n
 meas tran v10_15 find vd at=t10_15
-if tx_15 < t1_15 or tr_15 < t1_15 or tq_15 < tr_15 or v10_15 < 0
+if tx_15 < t1_15 or tr_15 < t1_15 or tr_15 > t1_15 + 150n or tq_15 < tr_15 or v10_15 < 0
   echo "error: a measure of point 15 failed"
   quit 2
 end
@@ -106,7 +111,7 @@ if t1_30 < 0
 end
 let t10_30 = t1_30 + 10n
 meas tran v10_30 find vd at=t10_30
-if tx_30 < t1_30 or tr_30 < t1_30 or tq_30 < tr_30 or v10_30 < 0
+if tx_30 < t1_30 or tr_30 < t1_30 or tr_30 > t1_30 + 150n or tq_30 < tr_30 or v10_30 < 0
   echo "error: a measure of point 30 failed"
   quit 2
 end
@@ -132,7 +137,7 @@ if t1_130 < 0
 end
 let t10_130 = t1_130 + 10n
 meas tran v10_130 find vd at=t10_130
-if tx_130 < t1_130 or tr_130 < t1_130 or tq_130 < tr_130 or v10_130 < 0
+if tx_130 < t1_130 or tr_130 < t1_130 or tr_130 > t1_130 + 150n or tq_130 < tr_130 or v10_130 < 0
   echo "error: a measure of point 130 failed"
   quit 2
 end
@@ -158,7 +163,7 @@ if t1_250 < 0
 end
 let t10_250 = t1_250 + 10n
 meas tran v10_250 find vd at=t10_250
-if tx_250 < t1_250 or tr_250 < t1_250 or tq_250 < tr_250 or v10_250 < 0
+if tx_250 < t1_250 or tr_250 < t1_250 or tr_250 > t1_250 + 150n or tq_250 < tr_250 or v10_250 < 0
   echo "error: a measure of point 250 failed"
   quit 2
 end
@@ -175,5 +180,15 @@ let tmin = min(tcmp_15_ns, min(tcmp_30_ns, min(tcmp_130_ns, tcmp_250_ns)))
 let tcmp_spread_ns = tmax - tmin
 let py_zero_ns = (pyz_15 + pyz_30 + pyz_130 + pyz_250) / 4
 print tcmp_spread_ns py_zero_ns
+* supply current of the VPC over the four points; I_D is drawn from VDD only while steered
+* away from VC
+let ivpc = -1
+meas tran ivpc avg i(vsupv) from=4u to=16u
+if ivpc > 0
+  echo "error: VPC supply current has the wrong sign"
+  quit 2
+end
+let vpc_vdd_ua = -ivpc * 1e6
+print vpc_vdd_ua
 .endc
 .end

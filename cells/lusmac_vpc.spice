@@ -1,56 +1,105 @@
 .subckt lusmac_vpc VS VREF PHI1 PHI2 PY VBN VBNC VBP VBPC VDD VSS
 * SAMPLING SWITCH
-* VS spans 0.6..1.15 V, so both halves are needed; the sample is taken at PHI1 falling
+* VS spans 0.45..1.15 V over the corners, so both halves are needed; the sample is held
+* from PHI1 falling
 XN0 VS PHI1 VC VSS sg13_lv_nmos w=1u l=0.13u
 XP0 VS phi1b VC VDD sg13_lv_pmos w=2u l=0.13u
 XN1 phi1b PHI1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP1 phi1b PHI1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * HOLD CAPACITOR
-* sized with the comparator input and the wiring for 0.25 mV/ns from 44 units near
-* VREF + 125 mV; the comparator input adds capacitance toward VREF, so the whole-neuron
-* gain asked for 41 units
-XCD VC VSS cap_cmim w=24.45u l=24.45u
+* with the comparator input and the wiring the node is 1.10 pF at typical, so 44 units
+* give 0.25 mV/ns
+XCD VC VSS cap_cmim w=25.55u l=25.55u
 
 * DISCHARGE
-XN2 nd0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=41       ; 41 units = 256 nA, set from the whole-neuron gain
-XN3 nd1 VBNC nd0 VSS sg13_lv_nmos w=0.5u l=2u m=41      ; cascode
-XN4 VC pyi nd1 VSS sg13_lv_nmos w=0.15u l=0.13u         ; steering pair, minimum size for charge
-XN5 VDD pyn nd1 VSS sg13_lv_nmos w=0.15u l=0.13u
+* 44 unit bottoms, each at the unit's own drain voltage under unit cascodes, so I_D tracks
+* the unit over corners within 0.2 %. Series stacks of unit bottoms (more gate area for
+* the same current) ran 3 to 7 % low at typical and slow (see notes/vpc.md)
+* 11 instances of 4: 1.19 % of current sigma from the threshold term, 0.24 % from width
+XND0 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND1 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND2 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND3 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND4 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND5 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND6 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND7 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND8 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND9 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XND10 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNDC ndc VBNC ndt VSS sg13_lv_nmos w=0.5u l=2u m=44      ; unit cascodes
+* The cascode drains would follow VC down the ramp and pull VBNC through their Cgd
+* (VBN moved 0.9 mV, I_D 2 to 3 %, within one discharge); a second cascode on VREF holds ndc
+XNK nsw VREF ndc VSS sg13_lv_nmos w=2u l=1u              ; ndc = VREF - 0.2 V
+* steering: a PMOS stays in triode on the VC side at every VC, so nsw follows VC
+XPS nsw disb VC VDD sg13_lv_pmos w=1u l=0.13u
+XN5 VDD disb nsw VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * COMPARATOR
-* VC on the diode side; nx rests near VDD while VC is above VREF and falls after the crossing
-XN6 nt0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=80       ; tail, 80 units = 500 nA
-XN7 ntail VBNC nt0 VSS sg13_lv_nmos w=0.5u l=2u m=80    ; cascode, ntail sits 0.14 V or more above VBN
-XN8 nd VC ntail VSS sg13_lv_nmos w=10u l=8u ng=2        ; input pair, 80 um2 each: 0.62 mV sigma
-XN9 nx VREF ntail VSS sg13_lv_nmos w=10u l=8u ng=2
-* mirror: gm ratio 0.5 over 4.9 um2 gives 0.70 mV sigma; W/L 0.4 keeps XN8 saturated at
-* slow, where a narrower mirror put it in triode and added 0.27 pF of Cgd on VC
-XP2 nd nd VDD VDD sg13_lv_pmos w=1.4u l=3.5u
-XP3 nx nd VDD VDD sg13_lv_pmos w=1.4u l=3.5u
+* VC on the diode side; the cascode of the tail is gated by VREF for the same reason as XNK
+XN6 nt0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=72         ; 72 units: 0.48 uA (Vds 0.26 V)
+XNT ntail VREF nt0 VSS sg13_lv_nmos w=1u l=1u            ; nt0 = 0.24..0.28 V
+XN8 nd VC ntail VSS sg13_lv_nmos w=14u l=5u ng=2          ; 70 um2 each: 0.66 mV of offset for the pair
+XN9 nx VREF ntail VSS sg13_lv_nmos w=14u l=5u ng=2
+* mirror: W/L 1.6 keeps XN8 saturated up to VC - VREF = 0.2 V at slow (1.08 V, VREF
+* 0.66 V); 10 um2 each, 0.71 mV of offset for the two
+XP2 nd nd VDD VDD sg13_lv_pmos w=4u l=2.5u
+XP3 nx nd VDD VDD sg13_lv_pmos w=4u l=2.5u
+* Clamp: while VC is above VREF it takes the surplus of XP3 over XN9 back into the tail,
+* so XP3 stays saturated, XN8 carries half the tail at every VC (its Cgs bootstrap and
+* the node's capacitance stay constant) and nx rests 0.1 V below VDD
+XPC nx nd ntail VDD sg13_lv_pmos w=1.6u l=0.3u
 
 * GAIN STAGE
-* a small PMOS with 25 nA of load trips well before nx reaches the mirror's level
-XP4 ny nx VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XN10 ng0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4       ; 4 units = 25 nA
-XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=2u m=4
-XN12 above ny VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XP5 above ny VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* trips 0.15..0.36 V below VDD (fast..slow), under the clamped level of nx; a wider device
+* (1.5u/0.2u, 0.11 V at fast) left ny half-way in PHI1 at fast, just under the clamp
+XP4 ny nx VDD VDD sg13_lv_pmos w=0.6u l=0.3u
+XN10 ng0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=2         ; 2 units = 12.5 nA
+XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=2u m=2
 
-* PY LOGIC
-* pyn = not (PHI2 and VC above VREF)
-XN13 pyn PHI2 nn0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN14 nn0 above VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP6 pyn PHI2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XP7 pyn above VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XN15 pyi pyn VSS VSS sg13_lv_nmos w=0.15u l=0.13u       ; steering drive
-XP8 pyi pyn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XN16 PY pyn VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; output inverter for the 20 fF pin
-XP9 PY pyn VDD VDD sg13_lv_pmos w=1u l=0.13u
+* LOGIC
+* Q = VC above VREF, latched low at the first crossing after PHI1 falls: Q = nor(nyr, Qb),
+* Qb = nor(PHI1, Q), where nyr is ny through two inverters. The latch also opens the loop
+* through the discharge at the operating point, where VC floats with PHI1 low. Fed from ny
+* itself, the latch stopped the fast run on 'timestep too small' as it flipped
+* ny falls slowly (12.5 nA) when VC goes above VREF in PHI1; the first inverter is long
+* and narrow to keep its crowbar current small (it cost 0.05 uA on average)
+XN23 abv ny VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XP16 abv ny VDD VDD sg13_lv_pmos w=0.15u l=1u
+XN24 nyr abv VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP17 nyr abv VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN12 q nyr VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN13 q qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP5 nq0 nyr VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP6 q qb nq0 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN14 qb PHI1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN15 qb q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP7 nq1 PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP8 qb q nq1 VDD sg13_lv_pmos w=0.3u l=0.13u
+* dis = Q and not PHI1 = nor(Qb, PHI1)
+XN16 dis qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN17 dis PHI1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP9 nd0 PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP10 dis qb nd0 VDD sg13_lv_pmos w=0.3u l=0.13u
+XN19 disb dis VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP12 disb dis VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* PY = PHI2 and Q
+XN20 pyn PHI2 nn0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XN21 nn0 q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP13 pyn PHI2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XP14 pyn q VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN22 PY pyn VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; output inverter for the 20 fF pin
+XP15 PY pyn VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * WIRING
 XCV VC VSS cparasitic c=20f
 XCN nd VSS cparasitic c=2f
-XCX nx VSS cparasitic c=2f
+XCX nx VSS cparasitic c=1f
 XCY ny VSS cparasitic c=1f
+XCQ q VSS cparasitic c=0.5f
+XCQB qb VSS cparasitic c=0.5f
+XCDS dis VSS cparasitic c=0.5f
+XCDB disb VSS cparasitic c=0.5f
+XCPN pyn VSS cparasitic c=0.5f
 .ends

@@ -26,3 +26,23 @@
   290 ns and the first measured cycles by up to 50 ns, while the later ones agree; the start-up
   row misses at every corner. The slow node has not been found yet (a 2 pF to 0.5 pF change on the
   VCM replica's gate made no difference at slow). Open, in signoff/pending.
+
+## The two far zero-weight samples of the first cut
+
+We ran the first cut's zero.sp again with the same 30 seeds at typical (signoff sim, schematic),
+saving VINT, VCM, VS, VREF and VC, and split the width of cycle 2 by block. The run reproduced the
+first sign-off figures (mean 493.8 ns, sigma 16.5 ns, lowest 444.2 and 451.8 ns).
+
+| part (first cut, typ) | mean | sigma | in ns of PY at 0.237 mV/ns |
+|---|---|---|---|
+| VINT - VCM at PHI1 rising (OTA offset after reset) | 0.09 mV | 1.35 mV | 5.7 |
+| charge over PHI1 (mid-scale sink, 10.25 units) | 98.7 mV | 3.53 mV | 14.9 |
+| follower against replica | -3.71 mV | 0.88 mV | 3.7 |
+| PY width | 493.8 ns | 16.5 ns | |
+
+The mid-scale charge correlates with the width (r = 0.70). The two far samples are its low tail.
+Sample 23 (444.2 ns) drew 89.9 mV of mid-scale charge, 2.5 sigma low. Sample 21 (451.8 ns) drew
+91.6 mV (2.0 sigma low) and had a follower offset 1.5 sigma low as well. Two draws beyond 2 sigma in
+30 are not unusual, so no fault beyond the small mid-scale sink was found. Its 3.6 % is more than
+the 2.6 % that the threshold term of its one nine-unit instance (m=9) gives. The rest was not split
+further: the width term, drawn once for that instance, the cascode's share and the quarter stack.

@@ -1,134 +1,162 @@
 # VPC
 
-## Design failures
+The VPC samples VS onto VC during PHI1 and discharges VC with I_D = 44 units from PHI1
+falling for as long as the comparator says VC is above VREF. PY = PHI2 and that answer, so
+PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
 
-- **First comparator took 240 ns.** Mirror and gain stage were 1u x 10u PMOS: 150 fF each of gate,
-  a mirror pole near 300 ns and a 0.5 V swing on nx before the gain stage tripped. Fix: small mirror
-  (1.4u x 3.5u) and a small gain stage (0.5u x 0.25u at 25 nA) that trips close to VDD.
-- **"Cascode" with its gate on VDD stayed in triode.** The diode node sits at VDD - 0.55 V, below
-  VDD - Vgs of the cascode, so it shielded nothing. Removed.
-- **Gate-tied cascode (gate on VC or VREF) put the input device in triode.** The short cascode
-  needs as much Vgs as the long input device (higher Vth at short L in this kit), so the bottom
-  device had Vds = 4 mV. Removed.
-- **Tail without cascode drifted with corner.** Bottom units alone at Vds 0.35 V against the
-  reference's 0.05..0.22 V gave +15 % (tt) to +45 % (ff) of tail current. Fix: cascoded tail;
-  ntail sits 0.17 V or more above VBN at every corner.
-- **Slope 22 % low at slow.** With a 0.7u x 3.5u mirror the input device was in triode at ss
-  (Vds 0.07..0.13 V) and its Cgd to the diode node added 0.27 pF on VC (1.42 pF in all).
-  Fix: mirror W/L 0.4 (1.4u x 3.5u); VC node 1.19 pF at ss, of which cap_cmim's +10 % is the rest.
-- **VREF decoupling tried and dropped.** 200 fF on VREF changed t_cmp by 0.1 ns, so the kick on
-  VREF is not what makes t_cmp long.
-- **Current-sensing clamp on nx tried and dropped.** A PMOS from nx (gate on the diode node) into
-  the gain-stage load gave 130..190 ns; not followed further.
+- Hold node: cap_cmim 25.55 um square (0.98 pF) plus the comparator input and 20 fF of
+  wiring, 1.10 pF at typical.
+- Discharge: 44 unit bottoms (w0.5 l4 on VBN, 11 instances of m=4) under 44 unit cascodes
+  (w0.5 l2 on VBNC); a second cascode gated by VREF (XNK) holds the unit cascodes' drains
+  still; a PMOS steers the current onto VC, an NMOS onto VDD.
+- Comparator: NMOS pair 14u x 5u with VC on the diode side, PMOS mirror 4u x 2.5u, tail of
+  72 unit bottoms under a cascode gated by VREF (XNT), a clamp PMOS from nx into the tail,
+  gain stage 0.6u x 0.3u PMOS on a 2-unit sink.
+- Logic: two inverters, a NOR latch (set in PHI1, cleared at the first crossing), dis = Q
+  and not PHI1, PY = PHI2 and Q through the output inverter.
 
-## Not met
+## Figures per corner
 
-- **t_cmp**: 65..79 ns in the full bench, over the 50 ns budget of the plan; the spread over corners is 14.5 ns,
-  over its 10 ns budget. With an ideal 0.25 mV/ns ramp on VC (a scratch deck, not kept, the
-  0.7u mirror) it was 47..49 ns at tt and ss, 28..35 ns at ff. The cause is the integrating node nx:
-  its 0.25..0.4 V travel from the rail to the gain stage's trip, at about 5 mV/ns, plus the mirror
-  pole. The trip is a PMOS Vsg, which moves 0.2 V from ss to ff, and that sets the corner spread.
-- **t_cmp over PY**: 71.7 ns at PY = 111 ns, 77.5 ns at PY = 972 ns (tt): 5.7 ns, over its 5 ns budget.
-  PY = 50 ns was not run.
-- Slope at ss and ff follows cap_cmim (+10 % / -10 %) and the comparator input; it matches
-  the integrator's cap_cmim only in part.
+Schematic. bench/vpc_slope.sp through `signoff sim` with the bias and shifter of the
+project's snapshot (runs /tmp/lusmac/vpc/r_typ, r_slow, r_fast). The point names are the
+nominal VC0 - VREF; the measured VC0 - VREF is in the row below them.
 
-## Offset (computed)
-
-Input pair 80 um2 each: 1.414 x 3.9 / 8.94 = 0.62 mV. Mirror 4.9 um2, gm ratio about 0.5:
-1.414 x 2.2 / 2.21 x 0.5 = 0.70 mV. Gain-stage offset is divided by the first stage's gain.
-Total 0.94 mV sigma.
-
-## Power (by design)
-
-Comparator tail 500 nA, gain stage 25 nA (only while nx is low), I_D 275 nA always (to VC or VDD).
-
-## Measured figures
-
-bench/vpc_slope.sp, third cycle (PHI2 high 9..10 us), VINT = DUMP + 125 mV during PHI1:
-
-| corner | slope_mv_per_ns | tcmp_ns | py_ns | py_start_ns |
-|---|---|---|---|---|
-| tt 27 C 1.2 V | 0.2505 | 77.6 | 576 | 0.42 |
-| ss 0 C 1.08 V | 0.2302 | 79.3 | 602 | 0.72 |
-| ff 85 C 1.32 V | 0.2881 | 64.8 | 547 | 0.27 |
-
-At ff the operating point needed source stepping (gmin stepping failed); the transient ran.
-Cdc = cap_cmim 24.45u x 24.45u; VC node with PHI1 high is 1.05 pF (tt), 1.19 pF (ss),
-0.97 pF (ff) in a scratch AC deck, not kept, Cdc included; I_D is 275 nA at every corner
-(same deck, DC).
-
-The following attempt on the comparator was run on a copy and not adopted.
-
-## Attempt: two-stage comparator with a clamp (not adopted)
-
-Deck: a VPC-only transient (bias, shifter, VPC, 20 fF on PY; VINT held at DUMP + offset through
-500 ohm during PHI1). t_cmp = PY fall minus the VC = VREF crossing; pyerr = PY - (VC0 - VREF) / (0.25 mV/ns),
-VC0 = VC just before PHI2 rises. A one-cycle version (PHI2 rises at 2 us) and a version that
-settles for 6 us more before the measured cycle were used; ss and ff use only the long one.
-C(VC): scratch AC deck, VC brought out as a port and driven, PHI1 low, PHI2 high, 1 kHz.
-
-Comparator: NMOS pair 8u x 5u (40 um2) with 1u x 4u PMOS diode loads (gain about 2.6, 400 nA);
-second stage NMOS 2u x 2u with a 0.5u x 2u PMOS mirror (300 nA, cascoded tail); PMOS clamp
-0.3u x 1u from nx into the second-stage tail node, gate on na; gain stage 0.5u x 0.25u at 12.5 nA.
-Cdc went from 24.45u to 25.26u square (42 discharge units).
-
-## Design failures
-
-- **Diode-loaded preamplifier alone did not shorten t_cmp (77..78 ns, tt).** The second stage's
-  output nx still sat at VDD before the crossing and had to fall 0.43 V to the gain stage's trip
-  (0.75 V). The preamplifier also lags VC by about 20..25 ns (its diode nodes carry about 55 fF).
-- **Clamp with its gate on VREF or ntail held nx below the trip: PY never rose.** Gate on na works.
-- **Clamp into VSS doubled the second stage's current** (it takes most of the mirror output while
-  VC is above VREF). Fix: the clamp's drain goes into the second-stage tail node.
-- **Uncascoded second-stage tail carried 33 % more than its units** (ns0 at 0.66 V). Fix: cascode.
-- **Wide short gain-stage PMOS (2u x 0.13u) or a 0.5u x 0.5u clamp failed at ff.** The clamp level
-  (VDD minus a difference of two Vsg) is about 0.12..0.15 V below VDD at every corner, while the
-  trip (VDD minus one Vsg) rises towards VDD at ff; ny then sat mid-rail, PY never rose, and the
-  inverter drew 15..19 uA. Fix: gain stage 0.5u x 0.25u and clamp 0.3u x 1u. The margin at ff was
-  not measured.
-- **One-cycle ss deck started in a wrong operating point** (VCM = 0.001 V, VREF = 0.31 V) with the
-  candidate VPC; a .nodeset from the original's operating point did not help. After 6 us more
-  of settling, ss gave normal figures. Whether the bias has a second stable state was not checked.
-- **Offset budget not met.** Input pair 0.87 mV; preamplifier loads 1.56 / 2.6 = 0.60 mV;
-  second-stage pair 2.76 / 2.6 = 1.06 mV; second-stage mirror about 0.60 mV: 1.61 mV sigma
-  (original 0.94 mV). A version sized for 1.3 mV (12u x 5u pair, 3u x 3u second stage, 1.5u x 4u
-  loads, 1u x 2u mirror) gave t_cmp 74 ns at tt, so with this topology the speed comes from
-  accepting a larger offset.
-
-## Figures
-
-t_cmp (ns), long deck unless marked:
-
-| corner | VC0 - VREF | original | candidate |
+| figure | typ | slow | fast |
 |---|---|---|---|
-| tt | 15 mV | 75.7 | 57.6 |
-| tt | 65 mV | 76.3 (one cycle) | 57.9 |
-| tt | 128 mV | 76.5 (one cycle) | 58.2 |
-| tt | 229 mV | 76.8 (one cycle) | 58.6 |
-| ss 0 C 1.08 V | 15 mV | 74.4 | 65.4 |
-| ss | 64 mV | 76.4 | 65.7 |
-| ff 85 C 1.32 V | 18 mV | not run | 38.8 |
-| ff | 68 mV | 64.6 | 39.1 |
-| ff | 233 mV | not run | 39.3 |
+| slope_mv_per_ns | 0.2505 | 0.2288 | 0.2933 |
+| VC0 - VREF of the four points (mV) | 15.2 / 29.9 / 127.5 / 243.2 | 13.1 / 27.7 / 124.7 / 239.6 | 19.9 / 34.7 / 132.5 / 248.7 |
+| tcmp_15/30/130/250_ns | 81.97 / 81.91 / 81.65 / 81.73 | 89.65 / 89.73 / 89.44 / 89.37 | 53.22 / 53.05 / 53.00 / 52.91 |
+| tcmp_spread_ns | 0.32 | 0.36 | 0.31 |
+| py_15/30/130/250_ns | 44.6 / 104.6 / 497.1 / 956.7 | 51.8 / 117.4 / 543.4 / 1051 | 21.4 / 72.0 / 407.0 / 799.4 |
+| py_zero_ns (PY at VC0 = VREF) | -14.2 | -1.7 | -46.5 |
+| cvc_top_vs_bottom_pct | +0.34 | +2.19 | -0.66 |
+| vpc_vdd_ua | 0.797 | 0.724 | 1.165 |
+| operating point | gmin stepping | gmin stepping | gmin stepping |
 
-The original's one-cycle rows were run with 42 discharge units, its long-deck rows with 41
-(the comparator is the same in both).
+cvc_top_vs_bottom_pct compares the time of two 40 mV windows of VC - VREF (220 to 180 mV
+against 55 to 15 mV), so it also holds any motion of VREF. The slow point at 250 mV gives
+PY over 1000 ns because the deck holds that PHI2 high for 1.4 us.
 
-pyerr at tt (ns): original 92.2 / 100.4 / 100.4 / 94.2 (one cycle, spread 8.2); candidate
-70.7 / 74.3 / 74.3 / 72.0 (spread 3.6). The 10 mV input setting gives 15 mV at VC0 (sampling and
-steering offsets). VC starting 11..14 mV below VREF gave no PY pulse at tt and ff.
+C(VC) from a scratch AC deck (not kept: VC brought out as a port, steering tied on, 1 kHz),
+same cells:
 
-C(VC) at tt (pF):
+| corner | 15 mV | 100 mV | 200 mV | 225 mV | 265 mV | change 15 to 265 mV |
+|---|---|---|---|---|---|---|
+| typ | 1113.7 fF | 1102.3 | 1099.3 | 1098.8 | 1098.1 | 1.4 % |
+| slow | 1214.2 | 1200.1 | 1217.8 | 1245.2 | 1346.8 | 12 % (1.5 % up to 200 mV) |
+| fast | 1010.0 | 1006.7 | 1002.9 | 1002.2 | 1001.4 | 1.2 % |
 
-| VC - VREF (mV) | 5 | 17 | 67 | 137 | 200 | 237 | 265 |
-|---|---|---|---|---|---|---|---|
-| original | 0.941 | 1.143 | 1.121 | 1.079 | 1.060 | 1.057 | 1.056 |
-| candidate | 1.075 | 1.131 | 1.125 | 1.099 | 1.082 | 1.077 | 1.073 |
+I_D against the unit, scratch DC deck (not kept: steering tied on, VC at VREF + 130 mV,
+units' drains at 0.3 V): I_D / (44 x one unit copy) = 0.9999 / 1.0006 / 0.9981 at typ /
+slow / fast, against 44 separate units 0.9999 / 1.0007 / 0.9979. I_D is 274.9 nA at typ and
+moves 0.02 % (typ) to 0.13 % (fast) from VC - VREF = 30 to 250 mV.
 
-The spread from 5 to 265 mV fell from 19 % to 5.3 %; the 1 % goal is not met. The slope in the
-first 20..40 ns of PHI2 at tt was 0.242 / 0.245 / 0.250 / 0.254 mV/ns for the four inputs.
+Whole neuron, bench/neuron.sp at typ with the snapshot's other cells and Nmid untouched
+(run /tmp/lusmac/vpc/neuron_typ): zero-weight PY 377 ns against 500 (about 2.7 more
+mid-scale units), +20 code-us 853 to 868 ns, so G = 23.8 ns per code-us; the -48 then +20
+recovery reads 15.2 ns and the deck converged by gmin stepping. err_pct 14.7 % FS, as
+expected before the retune.
 
-Currents at tt (operating point, VC = VREF + 265 mV): preamplifier 402 nA, second stage 302 nA
-(141 nA of it through the clamp), gain stage under 2 nA while ny is low (12.5 nA after the
-crossing): 0.70 uA for the comparator (original 0.50 uA); I_D 264 nA.
+For the whole-neuron retune: PY(VC0 = VREF) is -14 / -2 / -47 ns and the slope 0.2505 /
+0.2288 / 0.2933 mV/ns (typ / slow / fast, from the table). The slope follows cap_cmim and
+I_D follows the unit, so s x Cint / Iu is the same at every corner within about 1 %.
+
+## Offset
+
+Trip-point deck (scratch, not kept: VS swept about VREF with PHI1 high; trip where the gain
+stage output crosses mid-supply), typical. Systematic trip +2.2 mV (the comparator answers
+2.2 mV before VC reaches VREF, which is part of t_cmp). Each device's share is its kit sigma
+(3.9 or 2.2 mV um over sqrt(w l m)) times the simulated trip shift per mV on its gate:
+
+| device | sigma Vt | trip per mV | share |
+|---|---|---|---|
+| XN8, XN9 pair 14u x 5u | 0.466 mV | 1.00 | 0.466, 0.467 mV |
+| XP2, XP3 mirror 4u x 2.5u | 0.696 mV | 0.71, 0.73 | 0.492, 0.509 mV |
+| XP4 gain stage | 5.19 mV | 0.023 | 0.121 mV |
+| XN10 gain sink | 1.95 mV | 0.024 | 0.047 mV |
+| XN6 tail, XNT, XPC clamp, XN11 | | under 0.04 | under 0.012 mV |
+| width, length and mobility terms, all devices | | | 0.10 mV |
+| total | | | 0.98 mV |
+
+`signoff sim ... vpc_trip --samples 30` at typical: sigma 0.91 mV (run
+/tmp/lusmac/vpc/trip_mc).
+
+## Currents at typical
+
+From bench/vpc_slope.sp with the VPC on its own supply source (scratch copy of the deck
+with averaging windows, typ): tail 0.483 uA (72 units; the bottoms sit at 0.26 V against
+the unit's 0.15 V, so they carry 7 % more), gain stage 12.5 nA while VC is below VREF, I_D
+0.275 uA steered (from VC while discharging, else from VDD). The VPC's VDD pin averages
+0.797 uA over the four points (0.50 uA while discharging, 0.78 uA in PHI1, 0.80 uA after
+the crossing). Comparator and gain stage 0.496 uA. The first cut drew 0.795 uA in the same
+deck, so the neuron's power should not move; the power bench was not run.
+
+## Design failures
+
+- **NMOS steering switch changed regime along the ramp.** At the top of VC it saturated and
+  hid the cascode drains, lower down it went into triode and added them: 30 fF of change on
+  VC. Fix: a PMOS switch on the VC side, in triode at every VC.
+- **The ramping cascode drains pulled the bias lines.** The 44 discharge cascodes and the
+  tail cascodes have their drains on VC or on the tail node, which follow VC down the
+  ramp; their Cgd pulled VBNC, VBN moved 0.9 mV and I_D fell 2 to 3 % within one
+  discharge. Fix: XNK (gate on VREF) above the discharge cascodes, and the tail's cascode
+  gated by VREF. I_D then holds within 0.1 % over a discharge.
+- **Unit cascode plus VREF cascode in the tail did not fit at slow** (the unit cascode kept
+  39 mV). Fix: the VREF cascode alone above the tail bottoms.
+- **The input device went into triode at slow.** At 1.08 V with VREF 0.66 V, VC - VREF
+  above 150 mV left XN8 with under 30 mV with a 2u x 3u mirror: C(VC) +28 % at the top.
+  Fix: a mirror in weak inversion (W/L 1.6) and the clamp, which keeps XN8 at half the tail.
+  It still leaves saturation above 200 mV at slow (see below).
+- **Gain stage tripping 0.4 V below VDD, and slow slewing of ny.** The first cut's 0.5u x
+  0.25u stage at 12.5 nA tripped near the mirror's level, so nx had to fall 0.3 V after the
+  crossing (125 ns at 300 nA). Fix: the clamp holds nx 0.1 V below VDD before the crossing,
+  a lower-Vsg gain stage, 0.48 uA of tail.
+- **Stacked unit bottoms do not track the unit.** Series stacks of w0.5 l4 bottoms under
+  unit cascodes at the unit's density gave I_D / 44 units of 0.971 / 0.944 / 0.990 (2 in
+  series), 0.962 / 0.927 / 0.988 (3) and 0.958 / 0.919 / 0.987 (4) at typ / slow / fast
+  (scratch DC deck). We read it as drain-induced lowering of the unit bottom's threshold at
+  its Vds = VBN, which the stacked bottoms at lower Vds lack; it is largest at slow, where
+  VBN is highest. Fix: 44 single-height units, which track within 0.2 %, at
+  1.2 % of current sigma instead of 0.44 %.
+- **Operating point with VC floating.** With PHI1 low the sampled node has no DC path, and
+  the loop through the discharge let the solver wander; fast needed source stepping. Fix:
+  the discharge latch (it opens the loop) and a deck that starts in PHI1.
+- **'Timestep too small' at fast as the latch flipped** (time 6.008 us, node IBIAS named).
+  Fix: two inverters between ny and the latch.
+- **Crowbar of the first inverter.** ny falls at 12.5 nA when VC goes above VREF in PHI1;
+  a minimum inverter on it cost 0.05 uA on average. Fix: a long narrow first inverter.
+- **Gain stage too near the clamp at fast.** With 1.5u x 0.2u the trip was 0.11 V below
+  VDD at fast, just under the clamped nx: ny hung half-way in PHI1 (6.7 uA of crowbar) and
+  with the tree's new shifter the 15 mV point gave no PY. Fix: 0.6u x 0.3u.
+- **Deck faults found on the way.** PHI1 rising at 16.1 us cut into the last point; the
+  250 mV point clipped at slow; a point without PY took the next cycle's edge. Fixes: PHI1
+  as a list of edges, the last PHI2 held 1.4 us, each point's PY rise checked against its own
+  PHI1 edge.
+
+## Attempts
+
+Scratch copies of the cell under /tmp/lusmac/vpc (not kept), deck as bench/vpc_slope.sp.
+
+| attempt | change | typ / slow / fast t_cmp (ns) | other figures |
+|---|---|---|---|
+| 1 | first-cut comparator (20u x 3u pair, 2u x 3u mirror, 300 nA) with the new discharge timing | 125 / not run / not run | C(VC) change 4.4 % at typ |
+| 2 | PMOS steering, VREF cascodes, clamp, 12u x 5u pair, 2u x 3u mirror, 400 nA | 75 / 82 / 46 | offset 1.06 mV by hand; C(VC) +5.6 % at the slow top |
+| 3 | mirror 4u x 2u, 475 nA | 81 / 89 / 56 | offset 1.11 mV by hand |
+| 4 | clamp gated by a PMOS diode stack, so the trip tracks the clamp at every corner | 64 / 73 / 56 | offset 2.4 mV by hand (the trip becomes a current threshold on the clamp and its bias) |
+| 5 | 14u x 5u pair, 4u x 2.5u mirror, 0.6u x 0.3u gain stage, 72 units (the cell) | 82 / 90 / 53 | offset 0.98 mV by hand, 0.91 mV over 30 samples |
+
+## Not met or open
+
+- **C(VC) at slow above 200 mV.** XN8 leaves saturation: +4 % at 225 mV (about the slow
+  full-scale point) and +11 % at 265 mV. We estimate 5 ns of extra PY at the top of the slow
+  range. A lower-Vsg mirror costs offset, a larger one t_cmp.
+- **t_cmp at slow is 89.7 ns and the comparator with gain stage draws 0.496 uA**, both at
+  their limits with no margin; a larger tail would trade one for the other.
+- **t_cmp spread over corners 53 to 90 ns** (the plan allows 10 ns). The gain stage's trip
+  follows the PMOS threshold, while nx before the crossing sits a fixed few nUT under VDD.
+  Attempt 4 cut the spread to 17 ns at 2.4 mV of offset.
+- **I_D mismatch 1.2 %** (threshold 1.19 %, width 0.24 %) against the 0.5 % asked: the
+  stacks that meet it miss the tracking by 3 to 7 %.
+- **Tail current at fast 0.61 uA**: its bottoms sit above the unit's Vds, where the units at
+  fast (VBN 53 mV) are still in their linear region.
+- **Offset 0.98 mV by hand against 1.0 mV**, no margin.
