@@ -32,6 +32,8 @@ ac dec 40 1k 1g
 let loop = v(sum)/(v(vcmx)-v(sum))
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
+* frequency, real and imaginary part of T, for a margin computed outside ngspice
+wrdata loop.dat loop
 
 * LOW-FREQUENCY CHECK
 * a loop gain below 10 at 1 kHz means the OTA is not biased in its linear range
@@ -56,7 +58,7 @@ end
 
 * FIGURES
 let margin = 180 + phase_found
-echo "pm_deg = $&margin"
-echo "ugf_hz = $&ugf_found"
+echo "pm_meas_deg = $&margin"
+echo "ugf_meas_hz = $&ugf_found"
 .endc
 .end

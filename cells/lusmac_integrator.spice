@@ -1,8 +1,9 @@
 .subckt lusmac_integrator SUM VINT VCM DUMP PHI1 PHI2 VBN VBNC VBP VBPC VDD VSS
 * OTA TAIL
-* 128 P units = 800 nA; no cascode, the tail sits at VCM + Vsg (0.81 V at ss, 1.08 V),
-* above the VBP-0.1 V limit of a cascoded P source
-XPT tail VBP VDD VDD sg13_lv_pmos w=0.5u l=4u m=128
+* no cascode, the tail sits at VCM + Vsg (0.81 V at ss, 1.08 V), above the VBP-0.1 V
+* limit of a cascoded P source. w1 l1 devices: 23 um2 of VBP gate against 256 um2 in
+* unit bottoms, for about the same current
+XPT tail VBP VDD VDD sg13_lv_pmos w=1u l=1u m=23           ; 830 nA, Gm 21 uS or more at ff
 
 * INPUT PAIR
 * weak inversion at 400 nA each for gm/I near 28; 60 um2 each for 0.4 mV pair sigma.
@@ -37,14 +38,13 @@ XP2T VINT pd p2s VDD sg13_lv_pmos w=2u l=0.5u m=2
 XP2B p2s pd VDD VDD sg13_lv_pmos w=0.5u l=4u m=2
 
 * CASCODE BIAS
-* replica of one load stack at 1/8 of its current: the top is 1/8 as wide; the bottom is
-* 60 um instead of the density-matched 72 um, which gives the loads' bottoms 0.18..0.23 V
-* over the corners, enough to saturate them while the output cascode still sinks its
-* full current at VINT = VCM
-XPR0 pr VBP VDD VDD sg13_lv_pmos w=0.5u l=4u m=8
-XPR1 VCN VBPC pr VDD sg13_lv_pmos w=0.5u l=2u m=8
-XNRT VCN VCN nrs VSS sg13_lv_nmos w=1.5u l=2u
-XNRB nrs VCN VSS VSS sg13_lv_nmos w=0.5u l=60u
+* replica of one load stack at about half its current, from the tail's device, so VCN
+* settles in well under a cycle; the bottom, gate on VCN, is sized for the loads' bottoms
+* to get 0.18..0.23 V over the corners, enough to saturate them while the output cascode
+* still sinks its full current at VINT = VCM
+XPR0 VCN VBP VDD VDD sg13_lv_pmos w=1u l=1u m=6           ; 220 nA
+XNRT VCN VCN nrs VSS sg13_lv_nmos w=6.5u l=2u
+XNRB nrs VCN VSS VSS sg13_lv_nmos w=0.5u l=12u
 
 * INTEGRATING CAPACITOR
 XCI VINT SUM cap_cmim w=25.8u l=25.8u
@@ -60,23 +60,88 @@ XCC SUM VSS cap_cmim w=40u l=40u
 XSW VINT PHI2 SUM VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * MID-SCALE SINK
-* Nmid = m of XNM0/XNM1 + (m of the XNQ stack)/4. The XNQ stack is four unit bottoms in
-* series, a quarter unit per m. Set whole units on XNM0 and XNM1 together, quarters on
-* XNQ0..XNQ4 together (m >= 1). Now 9 + 4/4 = 10 units = 62.5 nA, set from the whole-neuron
-* zero-weight width at typical.
-XNM0 nm0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=9
-XNM1 nmx VBNC nm0 VSS sg13_lv_nmos w=0.5u l=2u m=9
-XNQ0 nq1 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNQ1 nq2 VBN nq1 VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNQ2 nq3 VBN nq2 VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNQ3 nq4 VBN nq3 VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNQ4 nmx VBNC nq4 VSS sg13_lv_nmos w=0.5u l=2u m=4
+* Nmid = 12.25 units of the unit's own devices. A stack carries less than its share where
+* the unit's drain (VBN) sits higher, so the sink is 11.74 / 11.25 / 12.12 units at typ /
+* slow / fast (notes/integrator.md). Each whole unit is four unit bottoms in series, m=4 at
+* each position, under one unit cascode: 32 um2 at the unit's current density, each
+* position its own instance for the kit's width term. The quarter is one stack of four
+* bottoms under four cascodes in series, so its cascode too runs at the unit's density.
+* Whole units are set by adding or removing a group XNMnn, quarters by adding or removing
+* a stack XNQn (0 to 3).
+XNM01K nmx VBNC m01d VSS sg13_lv_nmos w=0.5u l=2u
+XNM01B4 m01d VBN m01c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM01B3 m01c VBN m01b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM01B2 m01b VBN m01a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM01B1 m01a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM02K nmx VBNC m02d VSS sg13_lv_nmos w=0.5u l=2u
+XNM02B4 m02d VBN m02c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM02B3 m02c VBN m02b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM02B2 m02b VBN m02a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM02B1 m02a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM03K nmx VBNC m03d VSS sg13_lv_nmos w=0.5u l=2u
+XNM03B4 m03d VBN m03c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM03B3 m03c VBN m03b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM03B2 m03b VBN m03a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM03B1 m03a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM04K nmx VBNC m04d VSS sg13_lv_nmos w=0.5u l=2u
+XNM04B4 m04d VBN m04c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM04B3 m04c VBN m04b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM04B2 m04b VBN m04a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM04B1 m04a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM05K nmx VBNC m05d VSS sg13_lv_nmos w=0.5u l=2u
+XNM05B4 m05d VBN m05c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM05B3 m05c VBN m05b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM05B2 m05b VBN m05a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM05B1 m05a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM06K nmx VBNC m06d VSS sg13_lv_nmos w=0.5u l=2u
+XNM06B4 m06d VBN m06c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM06B3 m06c VBN m06b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM06B2 m06b VBN m06a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM06B1 m06a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM07K nmx VBNC m07d VSS sg13_lv_nmos w=0.5u l=2u
+XNM07B4 m07d VBN m07c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM07B3 m07c VBN m07b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM07B2 m07b VBN m07a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM07B1 m07a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM08K nmx VBNC m08d VSS sg13_lv_nmos w=0.5u l=2u
+XNM08B4 m08d VBN m08c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM08B3 m08c VBN m08b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM08B2 m08b VBN m08a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM08B1 m08a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM09K nmx VBNC m09d VSS sg13_lv_nmos w=0.5u l=2u
+XNM09B4 m09d VBN m09c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM09B3 m09c VBN m09b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM09B2 m09b VBN m09a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM09B1 m09a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM10K nmx VBNC m10d VSS sg13_lv_nmos w=0.5u l=2u
+XNM10B4 m10d VBN m10c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM10B3 m10c VBN m10b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM10B2 m10b VBN m10a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM10B1 m10a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM11K nmx VBNC m11d VSS sg13_lv_nmos w=0.5u l=2u
+XNM11B4 m11d VBN m11c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM11B3 m11c VBN m11b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM11B2 m11b VBN m11a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM11B1 m11a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM12K nmx VBNC m12d VSS sg13_lv_nmos w=0.5u l=2u
+XNM12B4 m12d VBN m12c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM12B3 m12c VBN m12b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM12B2 m12b VBN m12a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM12B1 m12a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNQ1K4 nmx VBNC q1k3 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ1K3 q1k3 VBNC q1k2 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ1K2 q1k2 VBNC q1k1 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ1K1 q1k1 VBNC q1d VSS sg13_lv_nmos w=0.5u l=2u
+XNQ1B4 q1d VBN q1c VSS sg13_lv_nmos w=0.5u l=4u
+XNQ1B3 q1c VBN q1b VSS sg13_lv_nmos w=0.5u l=4u
+XNQ1B2 q1b VBN q1a VSS sg13_lv_nmos w=0.5u l=4u
+XNQ1B1 q1a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
 
 * MID-SCALE STEERING
-XNM2 SUM PHI1 nmx VSS sg13_lv_nmos w=0.15u l=0.13u
-XNM3 DUMP phi1b nmx VSS sg13_lv_nmos w=0.15u l=0.13u
-XNM4 phi1b PHI1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XNM5 phi1b PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNS0 SUM PHI1 nmx VSS sg13_lv_nmos w=0.15u l=0.13u
+XNS1 DUMP phi1b nmx VSS sg13_lv_nmos w=0.15u l=0.13u
+XNS2 phi1b PHI1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNS3 phi1b PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * WIRING
 XWS SUM VSS cparasitic c=20f

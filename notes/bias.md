@@ -1,27 +1,115 @@
 # Bias
 
+Figures are from the schematic, ngspice 45, no mismatch unless a sample count is given. "Scratch"
+decks were run from a run folder and are not kept; their circuit is the kept bench named beside
+them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
+
+## Structure
+
+- N reference: IBIAS into a cascode replica on a unit bottom replica (diode on diode), 32 units.
+- VBP: one P unit-bottom diode fed by a 48-unit N copy (300 nA). VBPC: its own 50 nA stack, a
+  P cascode replica on a P bottom replica at the unit's density, so every cascoded P copy still
+  holds its bottom at the reference's Vsd = Vsg.
+- VBPG: a light P line (144 um2 of gate) from a 16-unit N copy, feeding only the VCM leg, the VCM
+  buffer and the DUMP anchor.
+- VCM leg: 400 nA into a self-cascoded N diode and 0.75 Mohm of rppd. VCM buffer and DUMP anchor:
+  flipped voltage followers (FVF) with the same self-cascoded follower at the same density,
+  compensated at VY and FY. DUMP's follower gate VGD comes from VG through 0.5 Mohm and 50 fF.
+- No decoupling capacitor on any gate line.
+
 ## Design failures
 
-- **Resistor-set cascode drop broke at ff, 85 C.** The first reference stacked a 32-unit cascode
-  on a 32-unit bottom with an rppd drop between their gates, the usual wide-swing scheme. In this
-  kit the unit bottom (w0.5 l4 at 6.25 nA) needs only 0.05 V of Vgs at ff, 85 C, less than the two
-  saturation voltages the scheme needs, and the reference leg ran 32 % high while its copies did
-  not. Fix: each reference is a diode on a diode (cascode replica over bottom replica), so every
-  cascoded copy holds its bottom at exactly the reference's Vds = Vgs. N and P unit currents are
-  then 6.25 nA within 1 % at tt, ss/0 C and ff/0 C, and 6.7 / 7.0 nA at ff, 85 C (operating point
-  of a scratch deck). rppd now sets VCM only.
-- **A plain diode reference fed the P side 42 % high.** An uncascoded N copy at Vds = 0.87 V
-  against the diode's 0.15 V. Fix: the P reference is fed by a cascoded N copy, like the units.
-- **VCM wandered 5 mV within a cycle.** Two causes, found on probes of the whole neuron at
-  typical: the DUMP follower's gate line VG carried DUMP's steering kicks into the VCM leg, and
-  in weak inversion half a millivolt on VBP moves every copy by 1.5 %. Fix: VCM is driven by its
-  own flipped voltage follower with 2 pF, VG has 2 pF, VBP, VBN and the N cascode line 1 pF each.
-  VCM then holds within 1.5 mV, except for 2 mV for about 0.3 us after each reset edge.
-- **DUMP jumped 30 mV at the steering edges of sixteen units.** The follower is slow at these
-  currents. Fix: 0.49 pF on DUMP, 7 mV left (synapse-only scratch deck at typical).
-- **Start-up is slow at slow.** The decoupling caps charge from 200 nA legs; the start-up row
-  is missed at the slow corner (see signoff/pending).
+- **Bias lines took several cycles after the ramp.** First cut, bench/bias_start.sp at typ
+  (snapshot cells): one cycle after the ramp the unit sink was 7.9 % off, the unit source 18 %,
+  VCM 243 mV and DUMP 223 mV. Causes: VG's 2 pF behind 1.65 Mohm, slewed by 200 nA only once the
+  P side was up; 584 unit P gates and 1 pF on VBP; 1 pF on each N line. Fixes below.
+- **Decoupling made it worse.** A kick Q on a line of capacitance C is still Q/C exp(-t gm/C)
+  after t, and that falls with C as long as C is under t gm (about 20 pF on VBN for 3 us).
+  Scratch copy of bias_start.sp with a 1200 um2 dummy on VBN, typ: VBN 3.4 % with the three
+  1 pF line caps, 0.85 % without them. All line caps are gone.
+- **VBP carried the big P sources.** The 700 and 800 nA sources are now w1 l1 (tail) and w1 l2
+  (shifter) devices: 23 and 96 um2 of VBP gate against 256 and 448 um2 in unit bottoms
+  (currents per corner in notes/integrator.md and notes/shifter.md).
+- **VCM is I R, so 0.03 % of current is 0.1 mV.** With the VCM leg on VBP, the first reset after
+  an unreset start (VS falls 0.6 V and kicks VBP through the shifter's source drains by 20 %)
+  left VCM 4.8 mV off at 12.99 us (scratch, VPC as gate loads, typ). Fix: VBPG, a P line of its
+  own for the VCM and DUMP legs: 0.19 mV.
+- **The FVF loops had a loop gain of 4 to 6.** The shunt (w0.3 l24, strong inversion, gm 1.2 uS)
+  times VY's resistance; with w1 l1 sources and plain followers, DUMP's loop gain fell to 0.2 in
+  the source state (XN6 out of saturation). Fix: l=4 P sources, self-cascoded followers (and
+  replica), longer shunts, DUMP anchor 500 nA: 17 to 22 dB (vcm_loop.sp), 3.3 to 7.6
+  (dump_loop.sp).
+- **VG's own ends.** At 200 nA into 1.5 Mohm the resistor's end capacitance (0.13 pF at vcmr)
+  and the gates made VG 0.85 us; VCM was 1.4 mV off at slow. Fix: 400 nA into 0.75 Mohm.
+- **VBP came up late at slow.** Its diode-on-diode stack needs two Vsg and the N copy, about 1 V,
+  reached at 9.3 us of the ramp; the P start then kicked VBN by 3 mV. Fix: VBP from a single
+  diode (up at 0.6 V), VBPC from its own stack. Slow, scratch with gate-load VPC: VBN 0.13 to
+  0.08 %, VCM 0.40 to 0.06 mV.
+- **Operating points by the transient fallback.** The loop decks with the snapshot VPC at slow
+  and fast; the VPC loads neither VCM nor DUMP, so vcm_loop.sp and dump_loop.sp leave it out. No
+  owned deck falls back now at any corner.
 
-## Currents (by design)
+Tried and dropped: a separate P line for the DUMP anchor (VBPD): typ VCM 0.20 to 0.25 mV, VBN
+0.05 to 0.07 %, as each N copy adds load and start-up kick to VBN. 300 nA on the old stacked P
+reference: slow got worse (VBN 0.21 %, VCM 1.06 mV).
 
-IBIAS 200 nA, P reference 200 nA, VCM leg 200 nA, VCM buffer 200 nA, DUMP anchor 500 nA.
+## Settling one cycle after the ramp
+
+bench/bias_start.sp reads each line at 12.99 us and at the same phase nine cycles later. Current
+error in % of the settled value, VCM and DUMP in mV.
+
+| net | limit | typ | slow | fast | deck |
+|---|---|---|---|---|---|
+| VBN | 0.5 | 0.049 | 0.076 | 0.045 | scratch A |
+| VBP | 0.5 | 0.081 | 0.129 | 0.078 | scratch A |
+| VBPC | 0.5 | 0.356 | 0.457 | 0.285 | scratch A |
+| IBIAS line | 0.5 | 0.090 | 0.124 | 0.086 | scratch A |
+| VG | 0.5 | 0.158 | 0.218 | 0.118 | scratch A |
+| VBPG | 0.5 | 0.158 | 0.205 | 0.125 | scratch A |
+| VCN | 0.5 | 0.195 | 0.244 | 0.206 | scratch A |
+| VCM (mV) | 0.1 | 0.197 | 0.063 | 0.169 | scratch A |
+| DUMP (mV) | 0.1 | 0.072 | 0.316 | 0.047 | scratch A |
+
+Scratch A: bias_start.sp with a 1200 um2 dummy on VBN and the VPC replaced by its gate loads
+(125 cascoded unit bottoms, 1 pF on VS, 0.15 pF on VREF). With the snapshot VPC itself, the same
+deck gives VBN 0.95 / 0.76 / 0.41 %, VCM 12.9 / 16.2 / 8.3 mV (typ / slow / fast), and
+bias_start.sp as kept (no dummy) VBN 1.8 / 2.3 / 2.4 %, VCM 1.4 / 6.9 / 5.8 mV: see Open.
+
+## Loops
+
+| loop | typ | slow | fast | deck |
+|---|---|---|---|---|
+| VCM buffer, PM (deg) | 66.8 | 66.0 | 74.4 | bench/vcm_loop.sp |
+| VCM buffer, crossing (kHz) | 349 | 349 | 300 | bench/vcm_loop.sp |
+| VCM buffer, gain at 1 kHz (dB) | 22.3 | 22.3 | 17.3 | bench/vcm_loop.sp |
+| DUMP anchor, PM, worst state (deg) | 67.0 | 64.7 | 71.5 | bench/dump_loop.sp |
+| DUMP anchor, crossing (kHz) | 467 | 519 | 380 | bench/dump_loop.sp |
+| DUMP anchor, gain at 1 kHz, lowest | 4.8 | 4.8 | 3.3 | bench/dump_loop.sp |
+
+Both decks inject a current at the high node, then at the output, and take the loop gain of the
+two-node reduction, T = -Z12 Z21 / (Z11 Z22); this keeps each side's load and counts the
+followers' Cgd on both sides, so it is not Tian's return ratio, which needs a series source we
+cannot place inside the cell. dump_loop.sp runs three load states (idle, +15 and -16 on all
+synapses) and reports the worst. Compensation: 0.45 pF at VY, 0.4 pF at FY. 0.6 pF at both gave 71
+to 81 deg, but DUMP was still recovering from the PHI1 edge at the end of PHI2 and read 0.17 mV
+off at 12.99 us (scratch A, typ), against 0.07 mV now.
+
+## Currents at typical
+
+legs.sp (scratch, operating point with the array idle, reset closed): N reference 200 nA, VBP
+302, VBPC stack 50, VBPG 101, VCM leg 406, VCM buffer 203, DUMP anchor 507 (its shunt 436).
+bench/power.sp, typ, with the snapshot VPC: 7.53 uW.
+
+## Open
+
+- The snapshot VPC's comparator tail collapses while VC starts from 0 V; at the first PHI1 its
+  80 cascodes (gate on IBIAS) rise 0 to 0.7 V and kick the cascode line +20 mV and VBN +8.5 mV
+  (+30 % on every copy) at 10.5 us. That alone keeps every net out of its tolerance one cycle
+  after the ramp. The VPC in the tree at the end of this work (tail cascode on VREF) still
+  holds its 72 tail bottoms at Vds = 0 until VC rises: VBN +4.5 % at 10.3 us, -0.95 % at 12.99
+  us, and bench/bias_start.sp gives VBN 0.97 / 1.33 / 0.49 %, VCM 3.4 / 8.3 / 1.3 mV (typ /
+  slow / fast). bench/power.sp with that VPC: 7.52 uW.
+- VCM and DUMP within 0.1 mV: three attempts above (VBPG, 400 nA leg, split P reference); VCM is
+  400 nA times 0.75 Mohm, so it needs the N reference itself within 0.03 % at 12.99 us, and VBN
+  with the dummy settles with 0.7 us from the ramp's end and the first reset.
+- VBPC at slow has 0.04 % of margin.

@@ -1,35 +1,54 @@
 # Shifter
 
+Figures are from the schematic, ngspice 45; no mismatch unless a sample count is given.
+"Scratch" decks were run from a run folder and are not kept.
+
 ## Design failures
 
 - **A single wide finger models a high Vth.** A 30 um x 0.6 um follower in one finger needed
-  |Vgs| = 0.47 V at ss, 0 C for 0.6 uA; the same W/L as 5 um fingers (m=6) needed 0.36 V.
-  Cause: the model's width dependence for very wide single fingers. Fix: 5 um fingers, m=10.
-- **|Vgs| over 0.35 V at slow with W/L 50.** 5u/0.6u x 6 gave 0.356 V at ss, 0 C. Fix: W/L 100
-  (5u/0.5u x 10, 25 um2), 0.343 V at 0.7 uA.
+  |Vgs| = 0.47 V at ss, 0 C for 0.6 uA; the same W/L as 5 um fingers needed 0.36 V.
+  Fix: 5 um fingers.
+- **|Vgs| over 0.35 V at slow with W/L 50.** Fix: W/L 100 (5u/0.5u x 10, 25 um2).
 - **Recharge too slow at 0.6 uA.** The follower cuts off when VC has to rise, so the P source alone
-  slews Cdc: 0.6 uA needs 0.55 us for 0.3 V on 1.1 pF. Fix: 112 units (700 nA), 0.47 us by
-  I/C (computed, not simulated as a step).
-- **Overload at slow collapses the source.** At VINT = 0.80 V, ss, VS sits 3 mV below VDD: the P
-  source is out of saturation. Not fixed: VS is then some 0.41 V above VREF, past the 0.25 V
-  full scale, so PY is clipped anyway. At VINT = 0.55 V it keeps 0.187 V of Vsd.
+  slews Cdc. Fix: about 700 nA (0.47 us for 0.3 V on 1.1 pF, by I/C, not simulated as a step).
+- **224 unit P gates on VBP.** The two sources of 112 unit bottoms were 448 um2 of VBP's gate
+  load and held VBP over several cycles after the ramp (notes/bias.md). The sources need no unit
+  ratio, only each other's.
+- **w1 l1 sources doubled the offset.** 19 w1 l1 devices (19 um2) per side gave 1.13 mV of
+  follower-against-replica sigma (30 samples, scratch fol_offset.sp, typ), about 0.9 mV of
+  it from the sources by difference from the pair's computed 0.62 mV. Fix: w1 l2, 32 devices
+  in four instances of m=8 (64 um2): 0.54 mV.
+- **A full-size replica for a gate load.** VREF only drives the comparator and its cascode gates,
+  so the replica is now half the follower at the same current density (5 fingers, 16 source
+  devices, 345 nA). Saves 0.41 uW (bench/power.sp, typ: 7.76 to 7.33 uW at that step) for
+  0.54 to 0.74 mV of offset sigma (same 30 samples); the systematic VS - VREF at VINT = VCM is
+  under 0.001 mV at every corner (scratch fol_offset.sp without mismatch).
+- **Overload at slow collapses the source.** At VINT = 0.80 V, ss, VS sits 3 mV below VDD. Not
+  fixed: VS is then some 0.41 V above VREF, past the 0.25 V full scale, so PY is clipped anyway.
 
-## Offset (computed)
+## Measured
 
-Follower against replica, 25 um2 each: 1.414 x 2.2 / 5 = 0.62 mV. P sources, 112 units of 2 um2
-each: sigma(Vth) 0.147 mV, gm/I about 15/V, ratio 0.22 %, times n UT about 33 mV: 0.07 mV each,
-0.10 mV for the pair. Total 0.63 mV sigma.
-
-## Measured figures
-
-bench/shifter_op.sp (VINT behind 500 ohm, VS loaded by lusmac_vpc with PHI1 high):
+bench/shifter_op.sp (VINT behind 500 ohm, VS loaded by the snapshot VPC with PHI1 high; the VPC
+in the tree at the end of this work gave the same figures to 0.1 mV):
 
 | corner | vgs_055 | vgs_080 | vsd_055 | vsd_080 | VS at 0.55 | VREF | gain |
 |---|---|---|---|---|---|---|---|
-| tt 27 C 1.2 V | 0.272 | 0.271 | 0.378 | 0.129 | 0.822 | 0.566 | 0.9978 |
-| ss 0 C 1.08 V | 0.343 | 0.277 | 0.187 | 0.003 | 0.893 | 0.663 | 0.9968 |
-| ff 85 C 1.32 V | 0.166 | 0.165 | 0.604 | 0.355 | 0.716 | 0.466 | 0.9979 |
+| tt 27 C 1.2 V | 0.271 | 0.270 | 0.379 | 0.130 | 0.821 | 0.566 | 0.9973 |
+| ss 0 C 1.08 V | 0.345 | 0.277 | 0.185 | 0.003 | 0.895 | 0.663 | 0.9956 |
+| ff 85 C 1.32 V | 0.162 | 0.161 | 0.608 | 0.359 | 0.712 | 0.467 | 0.9977 |
 
-A scratch AC deck, not kept (1 pF cap_cmim + 80 fF on VS, VINT = 0.55 V):
-input capacitance on VINT 22 fF (tt), 22 fF (ss), 22 fF (ff); -3 dB at 2.74 / 2.74 / 2.79 MHz,
-so tau is 58 ns at each corner with the cap corner included.
+The gain fell from 0.9978 / 0.9968 / 0.9979 with the unit-bottom sources: the w1 l2 source's
+current moves more with VS. Source currents (scratch legs.sp, operating point): follower 690 /
+733 / 720 nA, replica 345 / 366 / 360 nA at typ / slow / fast.
+
+## Offset split (30 samples, fixed seeds, typ)
+
+| part | sigma | budget | deck |
+|---|---|---|---|
+| follower against replica, final cells | 0.69 mV | 1.0 mV | scratch fol_offset.sp |
+| same, first cut | 0.83 mV | | scratch fol_offset.sp |
+| OTA in unity feedback | 1.38 mV | 1.2 mV | notes/integrator.md |
+
+fol_offset.sp ties VINT to VCM and reads VS - VREF, sources included; VS carries a 1 pF cap_cmim
+and VREF 100 fF in place of the VPC. The 0.69 and 0.74 mV for the same cells come from draws
+that moved with the bias cell's devices (0.74 mV with the bias of that step).
