@@ -38,7 +38,12 @@ XN5 VDD disb nsw VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * COMPARATOR
 * VC on the diode side; the cascode of the tail is gated by VREF for the same reason as XNK
-XN6 nt0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=72         ; 72 units: 0.48 uA (Vds 0.26 V)
+* The tail's bottoms sit on their own gate line behind an RC: at power-up VC starts at 0 and
+* starves the tail until the first sample, and its 144 um2 of gate then kicked VBN by 4.5 %
+* and moved VCM for cycles; the tail needs no unit ratio
+XRT VBN vbnt VSS rppd w=0.5u l=970u                       ; 0.5 Mohm
+XCT vbnt VSS cap_cmim w=11.5u l=11.5u                     ; 0.2 pF, 0.1 us
+XN6 nt0 vbnt VSS VSS sg13_lv_nmos w=0.5u l=4u m=72        ; 72 units: 0.48 uA (Vds 0.26 V)
 XNT ntail VREF nt0 VSS sg13_lv_nmos w=1u l=1u            ; nt0 = 0.24..0.28 V
 XN8 nd VC ntail VSS sg13_lv_nmos w=14u l=5u ng=2          ; 70 um2 each: 0.66 mV of offset for the pair
 XN9 nx VREF ntail VSS sg13_lv_nmos w=14u l=5u ng=2
