@@ -57,7 +57,7 @@ cpy py 0 20f
 
 .control
 save v(py) v(phi2)
-tran 5n 34.1u
+tran 10n 34.1u
 wrdata py.dat v(py) v(phi2)
 .endc
 .end

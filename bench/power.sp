@@ -57,7 +57,7 @@ cpy py 0 20f
 
 .control
 save v(py) v(phi2) v(vdd) i(vdd)
-tran 5n 16.1u
+tran 10n 16.1u
 let supply_uw = -v(vdd) * i(vdd) * 1e6
 meas tran avg_uw avg supply_uw from=4u to=16u
 .endc

@@ -55,7 +55,7 @@ cpy py 0 20f
 
 .control
 save v(py) v(phi2) v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(xdut.dump) v(xdut.xbias.vg) v(xdut.xint.vcn)
-tran 5n 28.1u
+tran 10n 28.1u
 wrdata py.dat v(py) v(phi2)
 wrdata probes.dat v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(xdut.dump) v(xdut.xbias.vg) v(xdut.xint.vcn)
 .endc

@@ -12,7 +12,7 @@ EDGE = 2e-9
 PX_RISE = 0.30e-6
 WEIGHT_CHANGE = 0.15e-6
 PREAMBLE = 50e-9
-STEP = "5n"
+STEP = "10n"
 
 
 def bits(code):

@@ -57,7 +57,7 @@ cpy py 0 20f
 
 .control
 save v(py) v(phi2) v(xdut.vint) v(xdut.vcm) v(xdut.vs) v(xdut.vref) v(xdut.xvpc.vc)
-tran 5n 10.1u
+tran 10n 10.1u
 wrdata py.dat v(py) v(phi2)
 wrdata probes.dat v(xdut.vint) v(xdut.vcm) v(xdut.vs) v(xdut.vref) v(xdut.xvpc.vc)
 .endc

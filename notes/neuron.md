@@ -27,6 +27,13 @@
   row misses at every corner. The slow node has not been found yet (a 2 pF to 0.5 pF change on the
   VCM replica's gate made no difference at slow). Open, in signoff/pending.
 
+- **Widths moved with the time step.** A five-cycle whole-neuron scratch deck at typical gave
+  widths 2 to 5 ns apart between `tran 5n`, `10n` and `2.5n`. PY's falling edge, which the
+  comparator makes, was taken in one step of 5 ns: with ngspice's default trtol of 7 the
+  truncation error check let it through, and the width came from a straight line across that
+  step. Fix: trtol=1 in the configuration's options. Steps of 5 and 10 ns then agree within
+  0.4 ns, and 20 ns within 0.7 ns; the decks use 10 ns. The run costs about a third more.
+
 ## The two far zero-weight samples of the first cut
 
 We ran the first cut's zero.sp again with the same 30 seeds at typical (signoff sim, schematic),
