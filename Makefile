@@ -23,7 +23,7 @@ pytest:
 signoff: decks layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest signoff coupling
 
 clean:
 	rm -rf build .pytest_cache
@@ -37,6 +37,16 @@ layout:
 	rm -f $(ARRAY_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lusmac_array.tcl < /dev/null
 	python3 layout/check_rules.py $(ARRAY_GDS)
+
+# coupling from the toggling nets into the bias lines, SUM and DUMP, on the extracted array
+# (notes/layout.md). A target of its own: the faults check builds a planted layout with
+# `make layout`, where an extraction that fails LVS would hide what LVS catches.
+COUPLING_LIMITS := --max VBN=1 --max VBNC=1 --max VBP=1 --max VBPC=1 --max SUM=3 --max DUMP=3
+
+.PHONY: coupling
+coupling: layout
+	signoff extract signoff/lusmac_array.toml lusmac_array
+	python3 layout/coupling.py build/extracted/lusmac_array.spice $(COUPLING_LIMITS)
 
 # the block benches at the crossings of the specification's ranges, outside CI (notes/crossings.md)
 CROSSING_CORNERS := ss_high_cold ss_low_hot ff_low_hot ff_low_cold ss_bcs ff_wcs

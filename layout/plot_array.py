@@ -16,7 +16,10 @@ LAYERS = [
     (8, 0, 0x3050d0, "Metal1"),
     (10, 0, 0xb040c0, "Metal2"),
     (30, 0, 0xe08020, "Metal3"),
+    (50, 0, 0x20a0a0, "Metal4"),
 ]
+# the M3 shield covers the core, so it is drawn as a sparse pattern over what lies beneath
+PATTERN = {31: 0, 1: 0, 30: 3}
 
 
 def main(argv=None):
@@ -48,7 +51,7 @@ def main(argv=None):
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 0 if number in (31, 1) else 5
+        node.dither_pattern = PATTERN.get(number, 5)
         node.transparent = False
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
