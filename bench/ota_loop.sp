@@ -14,10 +14,11 @@ rphi1 phi1s phi1 500
 
 * DEVICE UNDER TEST
 * the loop (VINT, reset switch and Cint, SUM, inverting input) lies inside the cell, so vinj
-* opens it at the non-inverting input, in series with VCM at a pure gate:
+* opens it at the non-inverting input, in series with VCM at a pure gate (the compensation
+* capacitor returns to VCM itself, on its own port):
 * T = v(sum) / (v(vcmx) - v(sum)). A break at the SUM-side gate reads 4-6 deg more margin.
 vinj vcmx vcm dc 0 ac 1
-xint sum vint vcmx dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
+xint sum vint vcmx vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 
 * SUM LOAD
 * 48 synapse steering switches and their wiring

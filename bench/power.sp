@@ -3,6 +3,7 @@
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ib vdd ibias 200n
+xcib ibias 0 cparasitic c=100f
 
 * CLOCKS, 500 ohm sources with 2 ns edges
 * PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float

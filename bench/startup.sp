@@ -3,6 +3,7 @@
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 10u {vdd})
 ib vdd ibias 200n
+xcib ibias 0 cparasitic c=100f
 
 * CLOCKS, 500 ohm sources with 2 ns edges
 vphi1 phi1_s 0 pulse(0 {vdd} 10.1u 2n 2n 1.798u 3u)

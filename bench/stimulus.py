@@ -73,7 +73,8 @@ def deck(title, cycles, reset_first=True, power=None, ramp=None, probes=()):
     lines = [f"* Lusmac {title} (written by bench/stimulus.py from bench/vectors.py)", ""]
     lines += ["* SUPPLY AND BIAS"]
     lines += [f"vdd vdd 0 pwl(0 0 {seconds(ramp)} {{vdd}})" if ramp else "vdd vdd 0 {vdd}"]
-    lines += ["ib vdd ibias 200n", ""]
+    # the bias input's routing: without it a MAC part at fast stopped on "timestep too small" at IBIAS
+    lines += ["ib vdd ibias 200n", "xcib ibias 0 cparasitic c=100f", ""]
     lines += ["* CLOCKS, 500 ohm sources with 2 ns edges"]
     if reset_first:
         lines += ["* PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float",

@@ -28,9 +28,11 @@ MAC += [((code, 0, 0), (tx, 0, 0)) for tx in (125, 250, 500) for code in (15, -1
 MAC_PARTS = 5
 
 # ZERO WEIGHT
-# one lead-in cycle and two measured cycles with every weight at zero and full input pulses
+# one lead-in cycle, then the measured cycle, with every weight at zero and full input pulses.
+# One measured cycle (for CI time): after one lead-in, zero-weight cycles that follow opposite
+# overloads agree within 0.7 ns (scratch ripple deck at typ, notes/bias.md)
 ZERO_VECTOR = ((0, 0, 0), (1000, 1000, 1000))
-ZERO_CYCLES = 2
+ZERO_CYCLES = 1
 # integrator output, VCM, follower output, replica, sampled node: the split of each sample by block
 ZERO_PROBES = ("v(xdut.vint)", "v(xdut.vcm)", "v(xdut.vs)", "v(xdut.vref)", "v(xdut.xvpc.vc)")
 

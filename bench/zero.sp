@@ -3,21 +3,22 @@
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ib vdd ibias 200n
+xcib ibias 0 cparasitic c=100f
 
 * CLOCKS, 500 ohm sources with 2 ns edges
 * PHI1 is high with PHI2 for the first 50 ns, so that the sampled node does not float
 * in the operating point
-vphi1 phi1_s 0 pwl(0u {vdd} 0.049u {vdd} 0.051u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0 4.1u 0 4.102u {vdd} 5.9u {vdd} 5.902u 0 7.1u 0 7.102u {vdd} 8.9u {vdd} 8.902u 0)
+vphi1 phi1_s 0 pwl(0u {vdd} 0.049u {vdd} 0.051u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.902u 0 4.1u 0 4.102u {vdd} 5.9u {vdd} 5.902u 0)
 rphi1 phi1_s phi1 500
 vphi2 phi2_s 0 pulse({vdd} 0 1u 2n 2n 1.998u 3u)
 rphi2 phi2_s phi2 500
 
 * INPUT PULSES AND WEIGHTS
-vpx0 px0_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0 7.299u 0 7.301u {vdd} 8.299u {vdd} 8.301u 0)
+vpx0 px0_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0)
 rpx0 px0_s px0 500
-vpx1 px1_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0 7.299u 0 7.301u {vdd} 8.299u {vdd} 8.301u 0)
+vpx1 px1_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0)
 rpx1 px1_s px1 500
-vpx2 px2_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0 7.299u 0 7.301u {vdd} 8.299u {vdd} 8.301u 0)
+vpx2 px2_s 0 pwl(0u 0 1.299u 0 1.301u {vdd} 2.299u {vdd} 2.301u 0 4.299u 0 4.301u {vdd} 5.299u {vdd} 5.301u 0)
 rpx2 px2_s px2 500
 vw0_4 w0_4_s 0 pwl(0u 0)
 rw0_4 w0_4_s w0_4 500
@@ -57,7 +58,7 @@ cpy py 0 20f
 
 .control
 save v(py) v(phi2) v(xdut.vint) v(xdut.vcm) v(xdut.vs) v(xdut.vref) v(xdut.xvpc.vc)
-tran 10n 10.1u
+tran 10n 7.1u
 wrdata py.dat v(py) v(phi2)
 wrdata probes.dat v(xdut.vint) v(xdut.vcm) v(xdut.vs) v(xdut.vref) v(xdut.xvpc.vc)
 .endc

@@ -3,8 +3,10 @@
 * IBIAS enters at the N cascode gate line. Each stack is a diode on a diode, so every
 * cascoded output copy holds its bottom device at exactly the reference's Vds = Vgs; a
 * resistor-set drop would need Vgs above two saturation voltages, which fails at ff/85 C.
-* No decoupling on any gate line: a kick Q on a line of capacitance C is still Q/C exp(-t
-* gm/C) after t, which only falls with C while C is under t gm (20 pF on VBN for 3 us)
+* No decoupling on the unit lines: a kick Q on a line of capacitance C is still Q/C exp(-t
+* gm/C) after t, which only falls with C while C is under t gm (20 pF on VBN for 3 us).
+* The followers' line VBPG is the exception below: it feeds no unit, only the VCM and DUMP
+* legs, and takes its N copy through a filter
 XN1 IBIAS IBIAS VBN VSS sg13_lv_nmos w=0.5u l=2u m=32   ; cascode replica, 32 units = 200 nA
 XN0 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=32       ; unit bottom replica
 
@@ -28,9 +30,19 @@ XP2 pcb pcb VDD VDD sg13_lv_pmos w=0.5u l=4u m=8        ; its bottom, at the uni
 * legs get their own light P line (144 um2) from an N copy, away from the shifter, whose
 * source drains swing with VS and kick VBP at every reset. Its copies need no unit ratio,
 * only each other's; l=4u for the output resistance of the followers' high nodes
-XN10 nnb VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=16      ; 16 units = 100 nA
-XN11 VBPG IBIAS nnb VSS sg13_lv_nmos w=0.5u l=2u m=16
+XN10 nnb vbnf VSS VSS sg13_lv_nmos w=0.5u l=4u m=16     ; 16 units = 100 nA
+XN11 VBPG ibf nnb VSS sg13_lv_nmos w=0.5u l=2u m=16
 XP10 VBPG VBPG VDD VDD sg13_lv_pmos w=1u l=4u m=3       ; each copy below carries 33 nA
+* the copy's gates see VBN and IBIAS through 75 ns RCs, against the array's steering kicks
+* on both lines: without them the zero-weight widths after +45 and -48 code-us differed by
+* 8 ns (notes/bias.md); with 0.3 us RCs VCM settled too late after the ramp at slow
+XRQ1 VBN vbnf VSS rppd w=0.5u l=481u                    ; 0.25 Mohm
+XCQ1 vbnf VSS cap_cmim w=14.14u l=14.14u                ; 0.3 pF
+XRQ2 IBIAS ibf VSS rppd w=0.5u l=481u                   ; 0.25 Mohm
+XCQ2 ibf VSS cap_cmim w=14.14u l=14.14u                 ; 0.3 pF
+* to VDD, so VBPG's Vsg holds through supply ripple and what kicks remain; 1 pF halved the
+* ripple memory but added a slow tail after the ramp
+XCPG VBPG VDD cap_cmim w=18.26u l=18.26u                ; 0.5 pF
 
 * VCM
 * 400 nA into 0.75 Mohm: VG sees about 0.2 pF of gates, wiring and resistor ends, so it
@@ -44,25 +56,41 @@ XN5 n5 VG vcmr VSS sg13_lv_nmos w=1u l=2u m=4
 XRC vcmr VSS VSS rppd w=0.5u l=1442u                    ; 0.75 Mohm, VCM 0.30 V within 10 %
 
 * VCM BUFFER
-* flipped voltage follower at the replica's current density
+* flipped voltage follower at the replica's current density. The shunt XN9 takes its gate
+* from VY through a P diode (XNL9 on a 4-unit sink), so VY sits a Vsg above XN9's gate and
+* XN9 can be short and strong: loop gain up, and VCM holds the integrator's kicks through
+* XCC with 2 pF instead of slewing. XCL9 bypasses the diode above the loop's crossing
 XP8 VY VBPG VDD VDD sg13_lv_pmos w=1u l=4u m=6          ; 200 nA
 XN8T VY VG n8 VSS sg13_lv_nmos w=0.25u l=2u m=2
 XN8 n8 VG VCM VSS sg13_lv_nmos w=1u l=2u m=2
-XN9 VCM VY VSS VSS sg13_lv_nmos w=0.3u l=24u            ; long, so VY sits 0.15 V above VCM at ff
-XCY VY VSS cap_cmim w=17.3u l=17.3u                     ; compensation, 0.45 pF
-XCV VCM VSS cap_cmim w=20u l=20u                        ; 0.6 pF against the OTA's kicks
+XNL9 G9 G9 VY VY sg13_lv_pmos w=0.3u l=8u               ; level shift, long for a low current
+XCL9 VY G9 cap_cmim w=10u l=10u                         ; 0.15 pF bypass
+XNS9 G9 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4        ; 4 units = 25 nA
+XN9 VCM G9 VSS VSS sg13_lv_nmos w=1u l=0.5u             ; shunt
+* compensation at VY, with a zero from the diode-loaded node fy9 (1/gm of XNZ9 in series)
+XCY VY fy9 cap_cmim w=17.32u l=17.32u                   ; 0.45 pF
+XPZ9 fy9 VBPG VDD VDD sg13_lv_pmos w=0.5u l=4u
+XNZ9 fy9 fy9 VSS VSS sg13_lv_nmos w=1u l=1u
+XCV VCM VSS cap_cmim w=36.51u l=36.51u                  ; 2 pF against the kicks through XCC
 
 * DUMP ANCHOR
-* flipped voltage follower: XN6 runs at the replica's current density; XN7 takes whatever
-* the units leave on DUMP, 200 to 780 nA from -16 to +15 on all three synapses.
-* XN6 has its own gate line: its Cgs carries DUMP's steering kicks, which the RC keeps
-* off VG and so off VCM
-XRD VG VGD VSS rppd w=0.5u l=970u                       ; 0.5 Mohm
-XCGD VGD VSS cap_cmim w=5.8u l=5.8u                     ; 50 fF
-XP6 FY VBPG VDD VDD sg13_lv_pmos w=1u l=4u m=15         ; 500 nA
+* flipped voltage follower, level-shifted like the VCM buffer: XN6 runs at the replica's
+* current density; XN7 takes whatever the units leave on DUMP, 200 to 780 nA from -16 to
+* +15 on all three synapses, and 6 pF holds DUMP within 5 mV through the 300 nA steering
+* steps (0.49 pF let it swing 60 mV). XN6 has its own gate line: its Cgs carries DUMP's
+* kicks, which the RC keeps off VG and so off VCM
+XRD VG VGD VSS rppd w=0.5u l=1923u                      ; 1 Mohm
+XCGD VGD VSS cap_cmim w=14.14u l=14.14u                 ; 0.3 pF
+XP6 FY VBP VDD VDD sg13_lv_pmos w=1u l=1u m=15          ; about 750 nA, on the stiff VBP
 XN6T FY VGD n6 VSS sg13_lv_nmos w=0.25u l=2u m=5
 XN6 n6 VGD DUMP VSS sg13_lv_nmos w=1u l=2u m=5
-XN7 DUMP FY VSS VSS sg13_lv_nmos w=0.3u l=24u           ; long, so FY sits 0.15 V above DUMP at ff
-XCF FY VSS cap_cmim w=16.3u l=16.3u                     ; compensation, 0.4 pF
-XCD DUMP VSS cap_cmim w=18u l=18u                       ; 0.49 pF against the steering edges
+XND G7 G7 FY FY sg13_lv_pmos w=0.3u l=8u                ; level shift
+XCL FY G7 cap_cmim w=10u l=10u                          ; 0.15 pF bypass
+XNFS G7 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4        ; 4 units = 25 nA
+XN7 DUMP G7 VSS VSS sg13_lv_nmos w=1u l=0.5u            ; shunt
+* compensation at FY, with a zero from the diode-loaded node fz
+XCF FY fz cap_cmim w=17.32u l=17.32u                    ; 0.45 pF
+XPZ fz VBP VDD VDD sg13_lv_pmos w=0.5u l=1u
+XNZ fz fz VSS VSS sg13_lv_nmos w=1u l=1u
+XCD DUMP VSS cap_cmim w=63.25u l=63.25u                 ; 6 pF
 .ends

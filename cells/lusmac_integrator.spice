@@ -1,4 +1,6 @@
-.subckt lusmac_integrator SUM VINT VCM DUMP PHI1 PHI2 VBN VBNC VBP VBPC VDD VSS
+.subckt lusmac_integrator SUM VINT VCM VCMC DUMP PHI1 PHI2 VBN VBNC VBP VBPC VDD VSS
+* VCMC is the return of the compensation capacitor; the neuron ties it to VCM. A port of
+* its own so that the loop bench can open the loop at the input gate alone
 * OTA TAIL
 * no cascode, the tail sits at VCM + Vsg (0.81 V at ss, 1.08 V), above the VBP-0.1 V
 * limit of a cascoded P source. w1 l1 devices: 23 um2 of VBP gate against 256 um2 in
@@ -52,16 +54,19 @@ XCI VINT SUM cap_cmim w=25.8u l=25.8u
 * COMPENSATION
 * 2.4 pF on SUM sets the reset-mode loop to 1.25 MHz, a third of the n2 mirror pole.
 * On VINT the same cap tripled the ramp lag and had to be slewed down at every reset
-* (0.95 us from 0.8 V); on SUM it shares Cint's charge at reset and sees only the lag
-XCC SUM VSS cap_cmim w=40u l=40u
+* (0.95 us from 0.8 V); on SUM it shares Cint's charge at reset and sees only the lag.
+* Returned to VCM, not VSS: SUM follows VCM, so a VCM move between reset and sampling
+* no longer draws 2.4 pF of charge through Cint (it made 3.7 mV of VINT per mV of VCM)
+XCC SUM VCMC cap_cmim w=40u l=40u
 
 * RESET
 * minimum switch: its channel charge is about 0.2 fC, 0.1 mV on Cint, so no dummy
 XSW VINT PHI2 SUM VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * MID-SCALE SINK
-* Nmid = 12.25 units of the unit's own devices. A stack carries less than its share where
-* the unit's drain (VBN) sits higher, so the sink is 11.74 / 11.25 / 12.12 units at typ /
+* Nmid = 13.75 units of the unit's own devices, set from the whole neuron's zero-weight
+* width at the three corners (notes/neuron.md). A stack carries less than its share where
+* the unit's drain (VBN) sits higher, so the sink is about 13.2 / 12.6 / 13.6 units at typ /
 * slow / fast (notes/integrator.md). Each whole unit is four unit bottoms in series, m=4 at
 * each position, under one unit cascode: 32 um2 at the unit's current density, each
 * position its own instance for the kit's width term. The quarter is one stack of four
@@ -128,6 +133,11 @@ XNM12B4 m12d VBN m12c VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM12B3 m12c VBN m12b VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM12B2 m12b VBN m12a VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM12B1 m12a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM13K nmx VBNC m13d VSS sg13_lv_nmos w=0.5u l=2u
+XNM13B4 m13d VBN m13c VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM13B3 m13c VBN m13b VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM13B2 m13b VBN m13a VSS sg13_lv_nmos w=0.5u l=4u m=4
+XNM13B1 m13a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNQ1K4 nmx VBNC q1k3 VSS sg13_lv_nmos w=0.5u l=2u
 XNQ1K3 q1k3 VBNC q1k2 VSS sg13_lv_nmos w=0.5u l=2u
 XNQ1K2 q1k2 VBNC q1k1 VSS sg13_lv_nmos w=0.5u l=2u
@@ -136,6 +146,22 @@ XNQ1B4 q1d VBN q1c VSS sg13_lv_nmos w=0.5u l=4u
 XNQ1B3 q1c VBN q1b VSS sg13_lv_nmos w=0.5u l=4u
 XNQ1B2 q1b VBN q1a VSS sg13_lv_nmos w=0.5u l=4u
 XNQ1B1 q1a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
+XNQ2K4 nmx VBNC q2k3 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ2K3 q2k3 VBNC q2k2 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ2K2 q2k2 VBNC q2k1 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ2K1 q2k1 VBNC q2d VSS sg13_lv_nmos w=0.5u l=2u
+XNQ2B4 q2d VBN q2c VSS sg13_lv_nmos w=0.5u l=4u
+XNQ2B3 q2c VBN q2b VSS sg13_lv_nmos w=0.5u l=4u
+XNQ2B2 q2b VBN q2a VSS sg13_lv_nmos w=0.5u l=4u
+XNQ2B1 q2a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
+XNQ3K4 nmx VBNC q3k3 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ3K3 q3k3 VBNC q3k2 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ3K2 q3k2 VBNC q3k1 VSS sg13_lv_nmos w=0.5u l=2u
+XNQ3K1 q3k1 VBNC q3d VSS sg13_lv_nmos w=0.5u l=2u
+XNQ3B4 q3d VBN q3c VSS sg13_lv_nmos w=0.5u l=4u
+XNQ3B3 q3c VBN q3b VSS sg13_lv_nmos w=0.5u l=4u
+XNQ3B2 q3b VBN q3a VSS sg13_lv_nmos w=0.5u l=4u
+XNQ3B1 q3a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
 
 * MID-SCALE STEERING
 XNS0 SUM PHI1 nmx VSS sg13_lv_nmos w=0.15u l=0.13u

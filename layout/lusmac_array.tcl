@@ -144,16 +144,18 @@ set off_w015_top 0.135
 set off_w03_bot -0.095
 set off_w05_bot -0.095
 
-proc draw_devices {} {
+# switches: 0 draws only the four current devices, for the dummy ring
+proc draw_devices {{switches 1}} {
     global y_na y_nb y_pb y_pi y_pa x_n0 x_n1 x_p0 x_p1 x_ga x_gup x_gdn x_gb
     global off_w05_top off_w015_top off_w03_bot off_w05_bot
     place dev_n0 $x_n0 [expr {$y_na + $off_w05_top}]
     place dev_n1 $x_n1 [expr {$y_na - $off_w05_top}]
+    place dev_p0 $x_p0 [expr {$y_pa + $off_w05_bot}]
+    place dev_p1 $x_p1 [expr {$y_pa - $off_w05_bot}]
+    if {!$switches} return
     foreach x [list $x_ga $x_gup $x_gdn $x_gb] {
         place dev_nsw $x [expr {$y_nb + $off_w015_top}]
     }
-    place dev_p0 $x_p0 [expr {$y_pa + $off_w05_bot}]
-    place dev_p1 $x_p1 [expr {$y_pa - $off_w05_bot}]
     foreach x [list $x_ga $x_gb] {
         place dev_psw $x [expr {$y_pb + $off_w05_bot}]
     }
@@ -259,10 +261,13 @@ via1 $x_gb $strap_dn vert
 via1 $x_gdn $strap_dn vert
 
 # DUMMY
-# the same devices, each with drain, gate and source on the rail of its own half, so that
-# every one is a shorted device
+# the unit's four current devices, each with drain, gate and source on the rail of its own
+# half, so that every one is a shorted device. They give the outer units' sinks and sources
+# the same neighbours as the inner ones; the switches set no current and get no dummies,
+# which keeps 256 devices out of every simulation of the extracted array. The wiring is the
+# full unit's, so the metal around the outer units is the same too
 load dummy_build -silent
-draw_devices
+draw_devices 0
 flatten lusmac_dummy
 load lusmac_dummy
 draw_rails

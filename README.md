@@ -31,40 +31,49 @@ Transfer: PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns). Ful
 
 ## Results
 
-All figures below come from the schematic (every block as transistors, estimated wire loads,
-no layout drawn yet), in the sign-off run made by `.ci/run` on this commit
-(`signoff run signoff/lusmac.toml`, ngspice 45, ihp-sg13g2 0.3.0). It ends SIGNOFF OPEN: every
-miss is listed in `signoff/pending`. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C;
-fast ff, 1.32 V, 85 C.
+The figures below come from `signoff sim signoff/lusmac.toml BENCH --corner C` on the cells of
+this commit, one bench at a time (ngspice 45, ihp-sg13g2 0.3.0); the run column names the
+bench. The view is "extracted array" where the synapse array is its extraction from the drawn
+layout (`make layout`) and the other blocks are schematic: signoff uses the extraction in every
+bench that holds the array. The sign-off run of `.ci/run` (`signoff run signoff/lusmac.toml`)
+repeats every row; only its last line, SIGNOFF PASS, signs off, and SIGNOFF OPEN means that all
+that failed is on `signoff/pending`. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C,
+wcs passives; fast ff, 1.32 V, 85 C, bcs passives.
 
-| row | corner | figure | limit | status |
-|---|---|---|---|---|
-| function_typ, whole neuron against the nominal transfer | typ | 1.0 % FS | at most 3 | met |
-| function, same vectors | typ / slow / fast | 1.0 / 6.3 / 2.4 % FS | at most 5 | missed at slow, pending |
-| mac_error, one synapse, 38 points | typ / slow / fast | 9.2 / 9.3 / 2.1 % FS | at most 3 | missed, pending |
-| zero_weight, 30 mismatch samples | typ | -5.6 % FS (mean - 3 sigma) | within 4 | missed, pending |
-| drift, 30 cycles | fast | 0.34 % FS | at most 0.5 | met |
-| power, full-scale codes | typ | 7.1 uW | at most 8 | met |
-| stability, OTA loop with the reset closed | typ / slow / fast | 65.3 / 66.8 / 61.8 deg | at least 60 | met |
-| startup, cycles after the supply ramp | typ / slow / fast | 4 / 5 / 4 | at most 2 | missed, pending |
-| power_stretch | typ | 7.1 uW | at most 4 | stretch, missed |
-| mac_error_stretch | typ / slow / fast | 9.2 / 9.3 / 2.1 % FS | at most 1.5 | stretch, missed |
+| row | corner | figure | limit | view | run |
+|---|---|---|---|---|---|
+| function_typ | typ | 0.68 % FS (Nmid 13.5) | at most 3 | extracted array | neuron |
+| function | slow | 1.88 % FS | at most 5 | extracted array | neuron |
+| mac_error | typ / slow | 0.77 / 7.0 % FS (fast stopped, see pending) | at most 3 | extracted array | mac |
+| zero_weight | typ | -2.08 to +2.58 % FS (mean -+ 3 sigma, 30 samples) | within 4 | extracted array | zero |
+| drift | fast | 0.0045 % FS | at most 0.5 | extracted array | drift |
+| power | typ | 7.81 uW | at most 8 | extracted array | power |
+| stability | typ / slow / fast | 71.1 / 70.7 / 62.3 deg | at least 60 | schematic | ota_loop |
+| vcm_stability | typ / slow / fast | 67.1 / 67.2 / 69.8 deg | at least 60 | extracted array | vcm_loop |
+| dump_stability | typ / slow / fast | 60.7 / 62.7 / 66.5 deg | at least 60 | extracted array | dump_loop |
+| startup | slow / fast | 2 / 1 cycles (before Nmid 13.75) | at most 2 | extracted array | startup |
 
 The learning rows, the model agreement and the logic's rows have no bench yet: the real-number
-model, the update logic and its flow are not written. mac_error and drift are asked on the
-extracted array; the array is not drawn yet, so they are judged here on its schematic. The
-planted fault (tests/faults/short_compensation.patch, the integrator's compensation capacitor
-drawn at a tenth of its width) is caught by the stability row at every corner.
+model, the update logic and its flow are not written (signoff/pending). Planted faults:
+tests/faults/short_compensation.patch (the integrator's compensation capacitor at a tenth of its
+width) is caught by the stability row; tests/faults/dn_track_slot.patch (a slip in the layout
+script that lands each unit's DN track on its UP strap) is caught by LVS in
+`signoff run signoff/lusmac_array.toml`, which also passes drc and pex on the array. Our own
+rule script (layout/check_rules.py) prints the LU.b tie distance and the wide-line spaces of the
+array's GDS; its worst figures are 2.76 um (limit 20) and 0.40 um (Metal3, limit 0.24).
 
 ## Tools and commands
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and
-pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS
+The project needs ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
+scipy, pytest and klayout, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the open list,
 `signoff/pending`.
 
     make neuron     # the whole neuron at typical: each PY width beside the nominal transfer
-    make test       # pytest, then signoff run on every configuration in signoff/
+    make layout     # draw the synapse array in Magic (build/layout) and run our rule script on it
+    make coupling   # extract the array and print the coupling into the bias lines, SUM and DUMP
+    make test       # pytest, signoff run on every configuration in signoff/, then coupling
+    make crossings  # block benches at the crossings of the ranges, outside CI (notes/crossings.md)
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
 
@@ -77,4 +86,6 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
 | signoff/ | the locked limits, the configuration and the open list |
 | tests/ | pytest for the measurements and the stimulus; tests/faults holds the planted fault |
 | notes/ | design failures met, with cause and fix, and block figures |
-| docs/ | the design review table |
+| doc/ | the design review table (design_review.rst) and the picture of the drawn array |
+| layout/ | the Magic script of the synapse array, our rule script, the coupling script and the plot |
+| crossings/ | the configuration of the crossings runs |

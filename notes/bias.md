@@ -13,9 +13,12 @@ them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
 - VBPG: a light P line (144 um2 of gate) from a 16-unit N copy, feeding only the VCM leg, the VCM
   buffer and the DUMP anchor.
 - VCM leg: 400 nA into a self-cascoded N diode and 0.75 Mohm of rppd. VCM buffer and DUMP anchor:
-  flipped voltage followers (FVF) with the same self-cascoded follower at the same density,
-  compensated at VY and FY. DUMP's follower gate VGD comes from VG through 0.5 Mohm and 50 fF.
-- No decoupling capacitor on any gate line.
+  flipped voltage followers (FVF) with the same self-cascoded follower at the same density, the
+  shunt's gate level-shifted down from the high node by a P diode, compensated at VY and FY with
+  a zero. VCM carries 2 pF, DUMP 6 pF. DUMP's follower gate VGD comes from VG through 1 Mohm and
+  0.3 pF. VBPG's N copy sees VBN and IBIAS through 0.25 Mohm and 0.3 pF, and VBPG has 0.5 pF
+  to VDD.
+- No decoupling capacitor on the unit lines (VBN, IBIAS, VBP, VBPC).
 
 ## Design failures
 
@@ -113,3 +116,37 @@ bench/power.sp, typ, with the snapshot VPC: 7.53 uW.
   400 nA times 0.75 Mohm, so it needs the N reference itself within 0.03 % at 12.99 us, and VBN
   with the dummy settles with 0.7 us from the ramp's end and the first reset.
 - VBPC at slow has 0.04 % of margin.
+
+## VCM and DUMP inside a cycle
+
+A whole-neuron scratch deck at typ (the ripple deck: bench/stimulus.py's deck with five cycles,
+zero weights as the lead-in, +45 code-us, zero weights without pulses, -48, zero weights without
+pulses) compares the zero-weight widths of cycles 2 and 4, which follow opposite overloads; a
+design without memory gives the same width. It also reads VCM and DUMP inside each cycle.
+
+- **Failure: the followers kept the last cycle.** The tree before this change (compensation at FY
+  only, 0.49 pF on DUMP, VGD through 0.5 Mohm and 50 fF), schematic array: widths 400.5 and 423.7
+  ns, VCM moving 12 mV and DUMP 60 mV inside a cycle. Cause: the DUMP anchor crossed at about 450
+  kHz and could not hold the 300 nA steering steps; DUMP's swing reached VG through XN6's gate and
+  its RC, and VCM follows VG; every mV of VCM between reset and sampling drew the 2.4 pF
+  compensation capacitor's charge through Cint, 3.7 mV of VINT per mV.
+- **Attempt 1: hold the nodes.** Level-shifted FVFs (short strong shunts), 6 pF on DUMP, 2 pF on
+  VCM, VGD through 1 Mohm and 0.3 pF, VBPG's N copy through 1 Mohm / 0.3 pF filters, 1 pF from
+  VBPG to VDD. Extracted array: 442.9 and 440.4 ns (2.5 ns), DUMP within +-5 mV. But start-up at
+  slow took 3 cycles (bench/startup.sp: the second cycle 14 ns off; VCM 11 mV off at 12.99 us in a
+  bias_start.sp copy): the filters and the VBPG capacitor settle with microseconds.
+- **Attempt 2: lighter filters.** Without the filters 7.9 ns of memory, without both the filters
+  and the VBPG capacitor 15 ns (start-up then fine: VCM 0.1 mV off at 12.99 us); 0.25 Mohm filters
+  and 0.5 pF on VBPG gave 5.6 ns and VCM 2.4 mV off at 12.99 us, but start-up at slow still took
+  3 cycles (VCM 1.2 mV off at the start of the second cycle, 11 ns of PY). Doubling VBPG's current
+  instead: VCM 7.4 mV off.
+- **Fix: take VCM out of the transfer.** The compensation capacitor returns to VCM instead of VSS
+  (notes/integrator.md), so a VCM move no longer pulls charge through Cint. With attempt 2's bias:
+  widths 445.4 and 446.1 ns (0.7 ns), the lead-in 442.6 ns; start-up 2 cycles at slow, 1 at fast
+  (bench/startup.sp). VCM now moves up to 17 mV inside a cycle with the OTA's kicks through XCC,
+  which the widths no longer see.
+
+Loop margins with the extracted array after the change (signoff sim, deg, typ / slow / fast):
+OTA 71.1 / 70.7 / 62.3, VCM buffer 67.1 / 67.2 / 69.8, DUMP anchor 60.7 / 62.7 / 66.5. The tree
+before it gave 59.9 deg for the DUMP anchor at slow on the extracted array (62.7 on the schematic
+array). bench/power.sp at typ, extracted array: 7.81 uW (7.57 with the schematic array).

@@ -59,6 +59,16 @@ Setting Nmid: whole units by adding or removing a group XNMnn (a cascode and fou
 positions), quarters by adding or removing a quarter stack XNQn (0 to 3). Each group is 0.958 of
 a unit at typ, each quarter stack 0.240.
 
+## Compensation capacitor returned to VCM
+
+XCC (2.4 pF) went from SUM to VSS. SUM follows VCM, so any move of VCM between the end of reset
+and the sample charged XCC through Cint: VINT - VCM moved by (1 + 2.4 / 1) times the VCM move,
+3.7 mV per mV with the array's own capacitance, about 15 ns of PY per mV. The VCM buffer's
+ripple and its start-up tail (notes/bias.md) came into PY that way. XCC now returns to VCM on a
+port of its own (VCMC), so that ota_loop.sp can still open the loop at the input gate alone;
+the neuron ties VCMC to VCM. Loop margins after the change, extracted array: 71.1 / 70.7 / 62.3
+deg (typ / slow / fast).
+
 ## Measured
 
 | figure | typ | slow | fast | deck |

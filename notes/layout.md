@@ -78,9 +78,17 @@ each quadrant. The script stops if a synapse does not hold 8, 4, 2, 1 and 1 unit
 
 ## Dummies
 
-The dummy cell holds the same devices as the unit, each with drain, gate and source on the rail
-of its half (VSS for NMOS, VDD for PMOS). Signoff's LVS drops such shorted devices, so the
-schematic has no dummies: 384 dummy devices are dropped and 576 devices match.
+The dummy cell holds the unit's four current devices (the N sink and its cascode, the P source
+and its cascode), each with drain, gate and source on the rail of its half (VSS for NMOS, VDD for
+PMOS), under the unit's full wiring. Signoff's LVS drops such shorted devices, so the schematic
+has no dummies: 128 dummy devices are dropped and 576 devices match.
+
+- **Failure: the dummies cost simulation time.** The first drawing put all twelve of the unit's
+  devices in every dummy site, 384 of the 960 devices of the extraction, which every whole-neuron
+  deck simulates. The switches set no current, so their dummies matched nothing. Fix: dummies of
+  the four current devices only; 704 devices in the extraction. signoff run
+  signoff/lusmac_array.toml passes drc, lvs, pex and the fault after the change, and make
+  coupling gives the same figures (VBN 0.674 fF, SUM 0.982 fF, DUMP 0.992 fF).
 
 ## SUM and DUMP
 

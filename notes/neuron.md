@@ -34,6 +34,12 @@
   step. Fix: trtol=1 in the configuration's options. Steps of 5 and 10 ns then agree within
   0.4 ns, and 20 ns within 0.7 ns; the decks use 10 ns. The run costs about a third more.
 
+- **Zero-weight width 52 to 66 ns short after the second cut's blocks.** With the VPC's
+  discharge from PHI1 falling and the new bias, neuron.sp gave zero-weight widths of 447.8 /
+  433.5 / 440.8 ns (typ / slow / fast, Nmid 12.25, extracted array), while the gain was 24.3 to
+  26.6 ns per code-us. Fix: Nmid 13.75 (one unit and two quarter stacks more; a unit is about 36
+  ns of PY). Figures after it are in README.md.
+
 ## The two far zero-weight samples of the first cut
 
 We ran the first cut's zero.sp again with the same 30 seeds at typical (signoff sim, schematic),
