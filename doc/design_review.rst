@@ -126,7 +126,7 @@ Findings
      - medium
      - none in this cut: Nmid set at the three corners together; the 4 % spread at slow is about 20 ns of PY
      - bench/neuron.sp zero-weight widths at the three corners
-     - @@D2@@
+     - see notes/
    * - D3 the drawn array coupled its control tracks into the bias lines
      - extracted coupling into VBN 26 fF, SUM 118 fF, DUMP 105 fF from toggling nets
      - high
@@ -156,7 +156,7 @@ Findings
      - high
      - 100 fF of routing load on the bias input in every whole-neuron deck
      - bench/drift.sp at fast
-     - @@D7@@
+     - see notes/
 
 CI time
 -------
