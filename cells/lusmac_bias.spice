@@ -26,10 +26,11 @@ XP1 VBPC VBPC pcb VDD sg13_lv_pmos w=0.5u l=2u m=8      ; P cascode replica
 XP2 pcb pcb VDD VDD sg13_lv_pmos w=0.5u l=4u m=8        ; its bottom, at the unit's density
 
 * P LINE OF THE FOLLOWERS
-* VCM is 400 nA times 0.75 Mohm, so 0.03 % of current error is 0.1 mV. The VCM and DUMP
-* legs get their own light P line (144 um2) from an N copy, away from the shifter, whose
+* VCM is 400 nA times 0.75 Mohm, so 0.03 % of current error is 0.1 mV. The VCM leg and the
+* VCM buffer get their own light P line (86 um2) from an N copy, away from the shifter, whose
 * source drains swing with VS and kick VBP at every reset. Its copies need no unit ratio,
-* only each other's; l=4u for the output resistance of the followers' high nodes
+* only each other's; l=4u for the output resistance of the followers' high nodes. The DUMP
+* anchor's source runs from VBP (below), since DUMP need only stay near VCM
 XN10 nnb vbnf VSS VSS sg13_lv_nmos w=0.5u l=4u m=16     ; 16 units = 100 nA
 XN11 VBPG ibf nnb VSS sg13_lv_nmos w=0.5u l=2u m=16
 XP10 VBPG VBPG VDD VDD sg13_lv_pmos w=1u l=4u m=3       ; each copy below carries 33 nA
@@ -81,7 +82,7 @@ XCV VCM VSS cap_cmim w=36.51u l=36.51u                  ; 2 pF against the kicks
 * kicks, which the RC keeps off VG and so off VCM
 XRD VG VGD VSS rppd w=0.5u l=1923u                      ; 1 Mohm
 XCGD VGD VSS cap_cmim w=14.14u l=14.14u                 ; 0.3 pF
-XP6 FY VBP VDD VDD sg13_lv_pmos w=1u l=1u m=15          ; about 750 nA, on the stiff VBP
+XP6 FY VBP VDD VDD sg13_lv_pmos w=1u l=1u m=15          ; about 750 nA by W/L against the unit, not simulated alone
 XN6T FY VGD n6 VSS sg13_lv_nmos w=0.25u l=2u m=5
 XN6 n6 VGD DUMP VSS sg13_lv_nmos w=1u l=2u m=5
 XND G7 G7 FY FY sg13_lv_pmos w=0.3u l=8u                ; level shift
