@@ -30,10 +30,17 @@ def assemble(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+# The parts run beside the sign-off's own runs, which count this bench as one; at a lower
+# priority they take the cores that those leave, so the long serial decks (drift) are not
+# slowed by five runs where one was counted
+NICENESS = 10
+
+
 def simulate(folder):
     ngspice = os.environ.get("LUSMAC_NGSPICE", "ngspice")
     with open(folder / "run.log", "w") as log:
-        code = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        code = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              preexec_fn=lambda: os.nice(NICENESS)).returncode
     text = (folder / "run.log").read_text()
     if code:
         raise RuntimeError(f"{folder.name}: ngspice exited with {code}, see {folder / 'run.log'}")

@@ -62,14 +62,21 @@ XPC nx nd ntail VDD sg13_lv_pmos w=1.6u l=0.3u
 XP4 ny nx VDD VDD sg13_lv_pmos w=0.6u l=0.3u
 XN10 ng0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=2         ; 2 units = 12.5 nA
 XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=2u m=2
+* In PHI1 the latch takes the answer as it stands at PHI1 falling. After a large negative
+* charge VC rises through VREF late in PHI1 (code -16 at 1000 ns: 0.3 us before the edge at
+* slow), and ny, falling at 12.5 nA, was still half-way: no PY at all. Six more units in PHI1
+* only make ny fall four times faster; the discharge and t_cmp do not see them. They sit on
+* the tail's filtered line, so their drain's swing stays off VBN
+XN25 ny PHI1 nk1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XN26 nk1 vbnt VSS VSS sg13_lv_nmos w=0.5u l=4u m=6        ; 6 units, about 40 nA
 
 * LOGIC
 * Q = VC above VREF, latched low at the first crossing after PHI1 falls: Q = nor(nyr, Qb),
 * Qb = nor(PHI1, Q), where nyr is ny through two inverters. The latch also opens the loop
 * through the discharge at the operating point, where VC floats with PHI1 low. Fed from ny
 * itself, the latch stopped the fast run on 'timestep too small' as it flipped
-* ny falls slowly (12.5 nA) when VC goes above VREF in PHI1; the first inverter is long
-* and narrow to keep its crowbar current small (it cost 0.05 uA on average)
+* ny falls slowly (about 50 nA) when VC goes above VREF in PHI1; the first inverter is long
+* and narrow to keep its crowbar current small (a minimum one cost 0.05 uA on average)
 XN23 abv ny VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XP16 abv ny VDD VDD sg13_lv_pmos w=0.15u l=1u
 XN24 nyr abv VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -59,3 +59,18 @@ Sample 23 (444.2 ns) drew 89.9 mV of mid-scale charge, 2.5 sigma low. Sample 21 
 30 are not unusual, so no fault beyond the small mid-scale sink was found. Its 3.6 % is more than
 the 2.6 % that the threshold term of its one nine-unit instance (m=9) gives. The rest was not split
 further: the width term, drawn once for that instance, the cascode's share and the quarter stack.
+
+## CI time
+
+- **The sign-off run took 47.8 minutes on 8 cores** (`.ci/run` in a fresh local clone, empty
+  HOME, 2868 s in all, 2792 s of them in the spec check of signoff/lusmac.toml). The tool starts
+  its runs in the order of the rows, eight at a time: the three MAC benches and the 30
+  zero-weight samples first, the drift deck (33 cycles, one serial run) only after 1142 s, and
+  that deck then ran alone for its last 20 minutes. Each MAC bench counts as one run but starts
+  five ngspice, so 20 processes shared the 8 cores for the first 18 minutes. Where the time goes,
+  from `rusage all` on the zero-weight deck at fast (two cycles, 7.1 us, scratch): 88 s of
+  analysis, 72 s of it loading the matrix (the PSP devices' evaluation), 11 s factoring it;
+  1597 accepted and 376 rejected time points. Fixes: the KLU solver (71 s, the same deck; a MAC
+  deck's first two cycles at slow gave the same widths within 10 ps) and the MAC parts at a
+  lower priority (bench/parts.py), so that the runs the tool counts, drift among them, take the
+  cores first and the parts fill what is left.

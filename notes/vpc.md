@@ -11,7 +11,7 @@ PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
   still; a PMOS steers the current onto VC, an NMOS onto VDD.
 - Comparator: NMOS pair 14u x 5u with VC on the diode side, PMOS mirror 4u x 2.5u, tail of
   72 unit bottoms under a cascode gated by VREF (XNT), a clamp PMOS from nx into the tail,
-  gain stage 0.6u x 0.3u PMOS on a 2-unit sink.
+  gain stage 0.6u x 0.3u PMOS on a 2-unit sink, with 6 more units on it in PHI1 only.
 - Logic: two inverters, a NOR latch (set in PHI1, cleared at the first crossing), dis = Q
   and not PHI1, PY = PHI2 and Q through the output inverter.
 
@@ -128,6 +128,15 @@ deck, so the neuron's power should not move; the power bench was not run.
 - **Gain stage too near the clamp at fast.** With 1.5u x 0.2u the trip was 0.11 V below
   VDD at fast, just under the clamped nx: ny hung half-way in PHI1 (6.7 uA of crowbar) and
   with the tree's new shifter the 15 mV point gave no PY. Fix: 0.6u x 0.3u.
+- **No PY at code -16 x 1000 ns at slow (mac_error 7.0 % FS).** The latch keeps the
+  comparator's answer as it stands at PHI1 falling. After the large negative charge VC went
+  below VREF during PX and rose through it again only 0.3 us before PHI1 fell (about 70 mV/us);
+  ny, pulled down by the gain stage's 12.5 nA, had fallen only to 0.54 V by the edge (trip
+  about 0.45 V), so Q stayed low and PY was 0 against the fitted line's 70 ns. Scratch deck:
+  lead-in and that cycle of the slow MAC deck, probing VC, VREF, nx, ny and Q (/tmp/lusmac/s7/dz,
+  not kept). Fix: six more units on the tail's filtered gate line, switched onto ny by PHI1
+  only (XN25, XN26), so ny falls at about 50 nA in PHI1; the discharge and t_cmp do not see
+  them. The same deck then gave 78.4 ns, the comparator deciding 160 ns after the crossing.
 - **Deck faults found on the way.** PHI1 rising at 16.1 us cut into the last point; the
   250 mV point clipped at slow; a point without PY took the next cycle's edge. Fixes: PHI1
   as a list of edges, the last PHI2 held 1.4 us, each point's PY rise checked against its own
