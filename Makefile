@@ -20,10 +20,29 @@ neuron: decks layout
 pytest:
 	python3 -m pytest -q tests
 
-signoff: decks layout
-	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+# Every configuration is signed off at once, each into its own log, printed when all have ended.
+# signoff counts a MAC bench as one run, but the bench starts five ngspice at a lower priority
+# (bench/parts.py); three runs more than there are cores keep every core on the runs it counts
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 3 )))
 
-test: pytest signoff coupling
+signoff: decks layout
+	@status=0; pids=""; \
+	for config in $(RUNS); do \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUNS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
+
+# pytest runs beside the sign-off; coupling rebuilds the layout, so it comes after
+test: decks layout
+	@status=0; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$pytest || status=1; \
+	echo "---- pytest ----"; cat build/pytest.log; \
+	$(MAKE) --no-print-directory coupling || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build .pytest_cache

@@ -28,11 +28,28 @@ XD2 DN2 neg w2b VDD VSS lusmac_decode_and
 XD1 DN1 neg w1b VDD VSS lusmac_decode_and
 XD0 DN0 neg w0b VDD VSS lusmac_decode_and
 XD4 DN4 neg VDD VDD VSS lusmac_decode_and
+
+* WIRING (estimated; the decode is not drawn): each group line runs about 40 um on Metal2 from
+* the decode to the array's edge, where the extraction takes over; pos and neg each fan out to
+* five gates
+XCU4 UP4 VSS cparasitic c=4f
+XCU3 UP3 VSS cparasitic c=4f
+XCU2 UP2 VSS cparasitic c=4f
+XCU1 UP1 VSS cparasitic c=4f
+XCU0 UP0 VSS cparasitic c=4f
+XCD4 DN4 VSS cparasitic c=4f
+XCD3 DN3 VSS cparasitic c=4f
+XCD2 DN2 VSS cparasitic c=4f
+XCD1 DN1 VSS cparasitic c=4f
+XCD0 DN0 VSS cparasitic c=4f
+XCPOS pos VSS cparasitic c=2f
+XCNEG neg VSS cparasitic c=2f
 .ends
 
 .subckt lusmac_decode_inv Y A VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCY Y VSS cparasitic c=1f                      ; wiring to the gates it feeds
 .ends
 
 .subckt lusmac_decode_and Y A B VDD VSS
@@ -42,4 +59,6 @@ XPA yb A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPB yb B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XN Y yb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP Y yb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCN1 n1 VSS cparasitic c=0.2f                  ; wiring inside the gate
+XCYB yb VSS cparasitic c=0.5f
 .ends

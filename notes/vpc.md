@@ -137,6 +137,18 @@ deck, so the neuron's power should not move; the power bench was not run.
   not kept). Fix: six more units on the tail's filtered gate line, switched onto ny by PHI1
   only (XN25, XN26), so ny falls at about 50 nA in PHI1; the discharge and t_cmp do not see
   them. The same deck then gave 78.4 ns, the comparator deciding 160 ns after the crossing.
+  The MAC bench then gave 0.77 / 0.75 / 1.35 % FS (typ / slow / fast; code -16 at fast 59.7 ns
+  against 0 before). It has a cost at slow: neuron.sp's widths came out about 4 ns shorter
+  than before the change (zero weights 482.8 against 486.6 ns) and the +20 after -48 cycle
+  9 ns shorter, so recovery_ns went from 5.8 to 8.9 ns and function at slow from 1.8 to
+  2.8 % FS (limit 5); at typ recovery_ns went from 0.0 to 2.0 ns. A scratch deck of the
+  neuron's first four cycles at slow (/tmp/lusmac/s7/RK, not kept) shows that the PHI1 switch
+  turning on with ny high kicks the extra sink's gate line by 1.8 mV and VBN by up to 0.5 mV for
+  about half a microsecond; but the same deck with that gate on an ideal source gave the same
+  widths within 1.3 ns, and a smaller sink (one w1.5 l2, half the kick) within 0.5 ns. The
+  shift therefore comes from the pull-down's action in PHI1, not from the kick; its mechanism
+  was not found. With the sink's gate tied off (device present, idle) the widths came out 5 to
+  8 ns longer than before the change, from the switch's capacitance on ny.
 - **Deck faults found on the way.** PHI1 rising at 16.1 us cut into the last point; the
   250 mV point clipped at slow; a point without PY took the next cycle's edge. Fixes: PHI1
   as a list of edges, the last PHI2 held 1.4 us, each point's PY rise checked against its own
