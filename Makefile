@@ -21,9 +21,10 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration is signed off at once, each into its own log, printed when all have ended.
-# signoff counts a MAC bench as one run, but the bench starts five ngspice at a lower priority
-# (bench/parts.py); three runs more than there are cores keep every core on the runs it counts
-SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 3 )))
+# The MAC benches (3 corners) and the zero-weight samples (30) run their ngspice at the lowest
+# priority (bench/parts.py), so those 33 runs are not counted against the cores: the runs after
+# them in the tool's order, drift's 33 serial cycles first, start at once and keep the cores
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 33 )))
 
 signoff: decks layout
 	@status=0; pids=""; \

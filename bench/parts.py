@@ -30,10 +30,11 @@ def assemble(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-# The parts run beside the sign-off's own runs, which count this bench as one; at a lower
-# priority they take the cores that those leave, so the long serial decks (drift) are not
-# slowed by five runs where one was counted
-NICENESS = 10
+# The MAC parts and the zero-weight samples run at the lowest priority: the sign-off counts
+# a MAC bench as one run though it starts five ngspice, and starts its runs in the order of the
+# rows, drift's 33 serial cycles after the 30 samples. At the lowest priority these take only
+# the cores that the other runs leave, so drift can start at once and run at full speed
+NICENESS = 19
 
 
 def simulate(folder):
@@ -79,13 +80,35 @@ def mac(folder, header, netlist, vdd, vectors):
     post.mac(lambda cycles: [widths[cycle - 1] for cycle in cycles], vectors, None)
 
 
+# ZERO WEIGHT
+
+def zero(folder, header, netlist, vdd, vectors):
+    """One mismatch sample (the header carries its seed): the zero-weight deck, run here so that
+    it runs at the parts' priority, then measured as bench/post.py measures the deck."""
+    deck = stimulus.deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + int(vectors.ZERO_CYCLES)),
+                         probes=vectors.ZERO_PROBES)
+    (folder / "run.sp").write_text(assemble(deck, header, netlist))
+    simulate(folder)
+    time, (py, phi2) = measure.read_wrdata(folder / "py.dat", 2)
+
+    def widths_of(cycles):
+        cycles = list(cycles)
+        post.check_phi2(time, phi2, vdd, cycles)
+        return measure.cycle_widths(time, py, vdd, cycles)
+
+    post.zero(widths_of, vectors, {"folder": folder, "vdd": vdd, "time": time, "py": py})
+
+
 # MAIN
 
+BENCHES = {"mac": mac, "zero": zero}
+
+
 def main(arguments):
-    if arguments != ["mac"]:
-        raise ValueError(f"usage: parts.py mac, got {arguments!r}")
-    mac(Path(post.environment("SIGNOFF_DIR")), post.environment("SIGNOFF_HEADER"), post.environment("SIGNOFF_NETLIST"),
-        float(post.environment("SIGNOFF_VDD")), post.load_vectors())
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise ValueError(f"usage: parts.py {{{','.join(BENCHES)}}}, got {arguments!r}")
+    BENCHES[arguments[0]](Path(post.environment("SIGNOFF_DIR")), post.environment("SIGNOFF_HEADER"),
+                          post.environment("SIGNOFF_NETLIST"), float(post.environment("SIGNOFF_VDD")), post.load_vectors())
 
 
 if __name__ == "__main__":

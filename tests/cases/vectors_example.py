@@ -14,6 +14,8 @@ MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))
 MAC_PARTS = 2
 
 ZERO_CYCLES = 3
+ZERO_VECTOR = ((0, 0, 0), (1000, 1000, 1000))
+ZERO_PROBES = ("v(xdut.vint)", "v(xdut.vcm)", "v(xdut.vs)", "v(xdut.vref)", "v(xdut.xvpc.vc)")
 DRIFT_FIRST = 1
 DRIFT_COUNT = 4
 STARTUP_CYCLES = 6

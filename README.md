@@ -72,7 +72,7 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
     make neuron     # the whole neuron at typical: each PY width beside the nominal transfer
     make layout     # draw the synapse array in Magic (build/layout) and run our rule script on it
     make coupling   # extract the array and print the coupling into the bias lines, SUM and DUMP
-    make test       # pytest, signoff run on every configuration in signoff/, then coupling
+    make test       # pytest beside signoff run on every configuration in signoff/, then coupling
     make crossings  # block benches at the crossings of the ranges, outside CI (notes/crossings.md)
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
