@@ -9,6 +9,9 @@ lusmac bias settling after a supply ramp, real loads, unreset start
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 10u {vdd})
 ib vdd ibias 200n
+* the bias input's routing, as in the whole-neuron decks: without it this deck at ff, 1.08 V,
+* 85 C stopped on "timestep too small" at IBIAS
+xcib ibias 0 cparasitic c=100f
 xbias ibias vbn vbp vbpc vcm dump vdd 0 lusmac_bias
 
 * CLOCKS, 500 ohm sources with 2 ns edges

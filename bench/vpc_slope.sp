@@ -7,6 +7,9 @@ lusmac vpc slope bench
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 ib vdd ibias 200n
+* the bias input's routing, as in the whole-neuron decks (bias_start.sp at ff, 1.08 V, 85 C
+* stopped on "timestep too small" at IBIAS without it)
+xcib ibias 0 cparasitic c=100f
 xbias ibias vbn vbp vbpc vcm dump vdd 0 lusmac_bias
 
 * CLOCKS
