@@ -91,7 +91,9 @@ XNFS G7 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4        ; 4 units = 25 nA
 XN7 DUMP G7 VSS VSS sg13_lv_nmos w=1u l=0.5u            ; shunt
 * compensation at FY, with a zero from the diode-loaded node fz
 XCF FY fz cap_cmim w=17.32u l=17.32u                    ; 0.45 pF
-XPZ fz VBP VDD VDD sg13_lv_pmos w=0.5u l=1u
+* the zero's diode at about 50 nA (w1 l1): at half that (w0.5 l1) the all-sink state kept
+* 58.9 deg at ff, 1.08 V, 0 C and 59.1 at ss with bcs passives; at a quarter, 46.8
+XPZ fz VBP VDD VDD sg13_lv_pmos w=1u l=1u
 XNZ fz fz VSS VSS sg13_lv_nmos w=1u l=1u
 XCD DUMP VSS cap_cmim w=63.25u l=63.25u                 ; 6 pF
 .ends

@@ -150,3 +150,14 @@ Loop margins with the extracted array after the change (signoff sim, deg, typ / 
 OTA 71.1 / 70.7 / 62.3, VCM buffer 67.1 / 67.2 / 69.8, DUMP anchor 60.7 / 62.7 / 66.5. The tree
 before it gave 59.9 deg for the DUMP anchor at slow on the extracted array (62.7 on the schematic
 array). bench/power.sp at typ, extracted array: 7.81 uW (7.57 with the schematic array).
+
+## DUMP anchor at the crossings
+
+- **Under 60 deg in the all-sink state at two crossings** (`make crossings`, bench/dump_loop.sp):
+  58.9 deg at ff, 1.08 V, 0 C and 59.1 at ss, 1.08 V, 0 C with bcs passives (typ 60.7). Attempts
+  on a scratch copy of the cells (/tmp/lusmac/s7/proj, not kept), worst state, ff_low_cold /
+  ss_bcs / typ: compensation capacitor 0.45 to 0.56 pF, 59.4 / 59.5 / 61.1; the zero's diode
+  at half its current (XPZ w0.5 l2, a higher zero resistance), 46.8 / 47.8 / 48.5; at twice its
+  current (XPZ w1 l1), 68.9 / 71.2 / 72.0. Fix: XPZ w1 l1, about 25 nA more from VBP. With it
+  every crossing and corner gives 68.9 deg or more (slow 73.7, fast 72.3; ss_high_cold 73.3,
+  ss_low_hot 74.2, ff_low_hot 72.1, ff_wcs 75.4).
