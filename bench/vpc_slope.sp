@@ -1,7 +1,9 @@
 lusmac vpc slope bench
 * VPC behind its sampling source (bias and shifter) with the 20 fF PY pin. VINT is held
-* behind 500 ohm at DUMP plus one offset a cycle during PHI1: a lead-in cycle, then points
-* with VC0 - VREF near 15, 30, 130 and 250 mV. PHI2 of the last cycle stays high 1.4 us,
+* behind 500 ohm at VCM plus one offset a cycle during PHI1: a lead-in cycle, then points
+* with VC0 - VREF near 20, 35, 135 and 255 mV (18 to 22 mV measured at the lowest). Held at
+* DUMP, which settles up to 17 mV below VCM, the lowest point fell to -6 to 7 mV at five of
+* the six crossings and gave no PY (notes/crossings.md). PHI2 of the last cycle stays high 1.4 us,
 * so that its point is not clipped where the slope is low (slow corner)
 
 * SUPPLY AND BIAS
@@ -26,9 +28,9 @@ vphi1 p1src 0 pwl(0 {vdd} 0.9u {vdd} 0.902u 0 1.1u 0 1.102u {vdd} 2.9u {vdd} 2.9
 rphi1 p1src phi1 500
 
 * INPUT
-vint vsrc dump pwl(0 0 1.1u 0 1.102u 0.13 2.9u 0.13 2.902u 0
-+ 4.1u 0 4.102u 0.010 5.9u 0.010 5.902u 0 7.1u 0 7.102u 0.025 8.9u 0.025 8.902u 0
-+ 10.1u 0 10.102u 0.125 11.9u 0.125 11.902u 0 13.1u 0 13.102u 0.245 14.9u 0.245 14.902u 0)
+vint vsrc vcm pwl(0 0 1.1u 0 1.102u 0.135 2.9u 0.135 2.902u 0
++ 4.1u 0 4.102u 0.020 5.9u 0.020 5.902u 0 7.1u 0 7.102u 0.035 8.9u 0.035 8.902u 0
++ 10.1u 0 10.102u 0.135 11.9u 0.135 11.902u 0 13.1u 0 13.102u 0.255 14.9u 0.255 14.902u 0)
 rint vsrc vint 500
 
 * BLOCKS

@@ -6,11 +6,12 @@ cut had been simulated (R10 to R15). Each finding was fixed in the plan and in t
 rows from D1 on are faults met while building the second cut that no review had named; each is
 written up with its cause and fix in notes/.
 
-Unless a row names another run, a figure comes from ``signoff sim signoff/lusmac.toml BENCH
---corner C`` on the cells of this commit, run one bench at a time while closing the corners
-(ngspice 45, ihp-sg13g2 0.3.0). The synapse array is the extracted layout in every whole-neuron
-and loop bench; the other blocks are schematic. Corners: typ tt 1.2 V 27 C, slow ss 1.08 V 0 C
-(wcs passives), fast ff 1.32 V 85 C (bcs passives).
+Unless a row names another run, a figure comes from the sign-off run of ``.ci/run`` on commit
+0bd93ae (cells, benches and configuration unchanged since), in a fresh local clone with an empty HOME on 8 cores
+(``signoff run signoff/lusmac.toml``, ngspice 45, ihp-sg13g2 0.3.0; run folder
+build/signoff/lusmac). The synapse array is the extracted layout in every whole-neuron and loop
+bench; the other blocks are schematic. Corners: typ tt 1.2 V 27 C, slow ss 1.08 V 0 C (wcs
+passives), fast ff 1.32 V 85 C (bcs passives). Figures are typ / slow / fast unless marked.
 
 Findings
 --------
@@ -36,13 +37,13 @@ Findings
      - high
      - Nmid from an end-to-end zero-weight run at the three corners; now 13.75 units
      - bench/neuron.sp, cycles 2 and 5 (zero weights)
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - zero-weight widths (cycles 2 and 5) 501.7 and 503.2 / 482.8 and 485.7 / 498.2 and 498.8 ns; function 0.96 / 2.83 / 0.76 % FS
    * - R3 sampled node's capacitance and the comparator delay set the absolute transfer
      - slope and t_cmp off their budget move every width
      - high
      - Cdc 0.98 pF with the comparator's share small, I_D = 44 units, t_cmp inside the 100 ns gap (R10)
      - bench/vpc_slope.sp at each corner (notes/vpc.md)
-     - slope 0.2505 / 0.2288 / 0.2933 mV/ns; t_cmp 82.0 / 89.7 / 53.2 ns, within 0.4 ns over VC0 - VREF of 15 to 250 mV
+     - slope 0.248 / 0.227 / 0.290 mV/ns; t_cmp 83.5 / 90.8 / 54.1 ns, within 0.4 ns from the lowest point (18 to 22 mV) to 250 mV (signoff sim vpc_slope, notes/vpc.md); the same at the six crossings (notes/crossings.md)
    * - R4 no headroom for VS at slow
      - 320 mV per FS leaves the follower's source out of saturation at 1.08 V, 0 C
      - high
@@ -54,13 +55,13 @@ Findings
      - medium
      - the discharge runs only while VC is above VREF
      - bench/neuron.sp recovery_ns (+20 after -48 against +20 after mid-scale)
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - recovery_ns 2.1 / 8.9 / 0.0 ns (the +20 cycle after -48 against the same after mid-scale)
    * - R6 first cycle from an integrator never reset
      - the first cycle of every deck reads wrong
      - medium
      - PHI2 high first, PHI1 high with it for 50 ns, and a lead-in cycle in every deck
      - bench/neuron.sp lead_in_ns
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - lead_in_ns 9.9 / 13.2 / 5.7 ns, the lead-in against its repeat in cycle 1; the measured cycles use no lead-in
    * - R7 mismatch budget counted one pair per block
      - zero-weight spread over the limit
      - high
@@ -84,31 +85,31 @@ Findings
      - high
      - discharge from PHI1 falling while VC is above VREF, PY = PHI2 and the latched comparator; clamped comparator with constant input capacitance (notes/vpc.md)
      - mac bench at each corner; bench/vpc_slope.sp t_cmp at 15, 30, 130, 250 mV
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - mac_error 0.77 / 0.75 / 1.35 % FS (stretch 1.5 met); code -16 at 1000 ns gives 90.7 / 78.6 / 59.8 ns, -15 gives 112.3 / 96.4 / 82.6 ns
    * - R11 the mid-scale sink and the discharge set the zero-weight spread
      - mean - 3 sigma -5.6 % FS over 30 samples
      - high
      - mid-scale sink as 13 groups of four unit bottoms in series (m=4 at each position) and three quarter stacks; discharge as 44 single unit bottoms; the split per block printed by the bench
      - bench/zero.sp, 30 samples at typ
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - zero_weight mean + 3 sigma +3.29, mean - 3 sigma -3.19 % FS (mean +0.05, sigma 1.08 % FS, 30 samples); sigma by block 8.8 ns integrator, 3.7 follower, 5.2 comparator, 0.3 sample
    * - R12 bias lines settle over several cycles
      - start-up 4 to 5 cycles; function 6.3 % FS at slow
      - high
      - VG about 0.2 pF with DUMP's follower gate on its own RC; VBP from a single diode; large P sources as short devices; VCN replica 220 nA; the start-up measurement fails unless its last three cycles agree within 5 ns
      - bench/startup.sp at every corner, every bias net probed
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - startup 2 / 2 / 1 cycles; one cycle after the ramp VCM is 2.6 / 5.2 / 3.8 mV and DUMP 4.0 / 8.9 / 5.8 mV from their settled values, VBN within 0.06 mV
    * - R13 operating points by the transient fallback
      - mac.sp and drift.sp reached their operating point only by ngspice's transient fallback
      - high
      - PHI1 high with PHI2 for the first 50 ns, so that the sampled node does not float in the operating point
      - the notes of every signoff sim run at every corner
-     - see notes/ and README.md for the figures of this cut; the sign-off run of .ci/run repeats them
+     - no run log of the sign-off run holds ngspice's "Transient op started", and the sign-off printed no note of a transient-fallback operating point; the MAC and zero-weight commands fail on it themselves
    * - R14 two follower loops without a stability figure
      - VCM buffer about 15 deg, DUMP anchor about 35 deg by hand
      - high
      - both compensated at their high node with a zero, level-shifted shunts; own rows vcm_stability and dump_stability
      - bench/vcm_loop.sp, bench/dump_loop.sp at each corner (extracted array)
-     - VCM buffer 67.1 / 67.2 / 69.8 deg, DUMP anchor 60.7 / 62.7 / 66.5 deg (typ / slow / fast)
+     - VCM buffer 67.1 / 67.2 / 69.8 deg, DUMP anchor 72.0 / 73.7 / 72.3 deg; at the six crossings see notes/crossings.md
    * - R15 small items
      - phase_margin_deg unused; the review table outside doc/; CI time
      - low
@@ -126,7 +127,7 @@ Findings
      - medium
      - none in this cut: Nmid set at the three corners together; the 4 % spread at slow is about 20 ns of PY
      - bench/neuron.sp zero-weight widths at the three corners
-     - see notes/
+     - zero-weight widths 501.7 / 482.8 / 498.2 ns (R2)
    * - D3 the drawn array coupled its control tracks into the bias lines
      - extracted coupling into VBN 26 fF, SUM 118 fF, DUMP 105 fF from toggling nets
      - high
@@ -156,9 +157,79 @@ Findings
      - high
      - 100 fF of routing load on the bias input in every whole-neuron deck
      - bench/drift.sp at fast
-     - see notes/
+     - ran through; drift 0.0022 % FS (widths 636.2 to 636.3 ns over cycles 3 to 32)
+   * - D8 a crossing late in PHI1 gives no PY
+     - code -16 at 1000 ns: VC rises through VREF 0.3 us before PHI1 falls, the gain stage's 12.5 nA leaves ny half-way and the latch keeps Q low: 0 ns at slow and fast, mac_error 7.0 / 6.2 % FS
+     - high
+     - six more units on the gain stage in PHI1 only (notes/vpc.md); it costs about 4 ns of width and 3 ns of recovery at slow, mechanism not found
+     - mac bench at each corner; scratch deck of that cycle at slow
+     - see R10
+   * - D9 the DUMP anchor under 60 deg at two crossings
+     - all-sink state 58.9 deg at ff 1.08 V 0 C, 59.1 deg at ss 1.08 V 0 C with bcs passives
+     - medium
+     - the compensation zero's diode at twice its current (notes/bias.md)
+     - bench/dump_loop.sp at the corners and the six crossings
+     - 68.9 deg or more everywhere
+   * - D10 CI over 30 minutes
+     - the sign-off run took 47.8 minutes on 8 cores: drift's 33 serial cycles started after the 30 zero-weight samples, behind MAC benches that ran five ngspice each
+     - high
+     - KLU solver; the MAC parts and the zero-weight samples as commands at the lowest priority, the tool given 33 runs more than cores, both configurations and pytest side by side (notes/neuron.md)
+     - .ci/run in a fresh clone
+     - 24.2 minutes (1451 s)
 
 CI time
 -------
 
-Measured on a 2-core machine while closing the corners: the MAC bench at typ took 320 s wall (43 cycles in five parallel decks), drift.sp at fast 26 min wall (33 cycles, another run beside it). The CI total is that of the last .ci/run.
+``.ci/run`` in a fresh local clone with an empty HOME, 8 cores: 1451 s in all (24.2 minutes), green,
+``signoff run signoff/lusmac.toml`` ending SIGNOFF OPEN and ``signoff/lusmac_array.toml`` SIGNOFF
+PASS. Wall seconds per simulated cycle of 3 us, from the run folders' times. The drift, neuron,
+start-up and power decks ran at normal priority with a core each; the MAC parts and the
+zero-weight samples ran at the lowest priority in the cores left over, so their figures include
+the wait.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated cycles a run
+     - Wall seconds a run
+     - Seconds a cycle
+   * - drift (fast)
+     - 1
+     - 33.4
+     - 1417
+     - 42
+   * - neuron
+     - 3
+     - 11.4
+     - 411 to 443
+     - 36 to 39
+   * - startup (10 us ramp, 6 cycles)
+     - 3
+     - 9.4
+     - 272 to 285
+     - 29 to 30
+   * - power
+     - 1
+     - 5.4
+     - 173
+     - 32
+   * - mac (five parts side by side, lowest priority)
+     - 3
+     - 43 in five decks
+     - 1327 to 1352
+     - not a CPU figure
+   * - zero (30 samples at once, lowest priority)
+     - 30
+     - 2.4
+     - 787 to 822
+     - not a CPU figure
+   * - ota_loop, vcm_loop, dump_loop (AC)
+     - 9
+     - none
+     - 1 to 32
+     - none
+
+Without contention, ``rusage all`` on the zero-weight deck at fast gave 71 s of analysis for 2.4
+cycles (30 s a cycle) with KLU, 88 s with Sparse.

@@ -31,27 +31,30 @@ Transfer: PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns). Ful
 
 ## Results
 
-The figures below come from `signoff sim signoff/lusmac.toml BENCH --corner C` on the cells of
-this commit, one bench at a time (ngspice 45, ihp-sg13g2 0.3.0); the run column names the
-bench. The view is "extracted array" where the synapse array is its extraction from the drawn
-layout (`make layout`) and the other blocks are schematic: signoff uses the extraction in every
-bench that holds the array. The sign-off run of `.ci/run` (`signoff run signoff/lusmac.toml`)
-repeats every row; only its last line, SIGNOFF PASS, signs off, and SIGNOFF OPEN means that all
-that failed is on `signoff/pending`. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C,
-wcs passives; fast ff, 1.32 V, 85 C, bcs passives.
+The figures below come from the sign-off run of `.ci/run` on commit 0bd93ae (cells, benches and
+configuration unchanged since), in a fresh local clone with an empty HOME on 8 cores: 24.2
+minutes in all, green, `signoff run signoff/lusmac.toml` ending SIGNOFF OPEN (only the rows on
+`signoff/pending` open) and `signoff run signoff/lusmac_array.toml` ending SIGNOFF PASS (ngspice
+45, ihp-sg13g2 0.3.0). The run column names the bench. The view is "extracted array" where the
+synapse array is its extraction from the drawn layout (`make layout`) and the other blocks are
+schematic: signoff uses the extraction in every bench that holds the array. Only the last line
+SIGNOFF PASS signs off. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C, wcs passives;
+fast ff, 1.32 V, 85 C, bcs passives. The crossings of the ranges are in notes/crossings.md.
 
 | row | corner | figure | limit | view | run |
 |---|---|---|---|---|---|
-| function_typ | typ | 0.68 % FS (Nmid 13.5) | at most 3 | extracted array | neuron |
-| function | slow | 1.88 % FS | at most 5 | extracted array | neuron |
-| mac_error | typ / slow | 0.77 / 7.0 % FS (fast stopped, see pending) | at most 3 | extracted array | mac |
-| zero_weight | typ | -2.08 to +2.58 % FS (mean -+ 3 sigma, 30 samples) | within 4 | extracted array | zero |
-| drift | fast | 0.0045 % FS | at most 0.5 | extracted array | drift |
-| power | typ | 7.81 uW | at most 8 | extracted array | power |
-| stability | typ / slow / fast | 71.1 / 70.7 / 62.3 deg | at least 60 | schematic | ota_loop |
+| function_typ | typ | 0.96 % FS | at most 3 | extracted array | neuron |
+| function | typ / slow / fast | 0.96 / 2.83 / 0.76 % FS | at most 5 | extracted array | neuron |
+| mac_error | typ / slow / fast | 0.77 / 0.75 / 1.35 % FS | at most 3 | extracted array | mac |
+| mac_error_stretch | typ / slow / fast | 0.77 / 0.75 / 1.35 % FS | at most 1.5 | extracted array | mac |
+| zero_weight | typ | -3.19 to +3.29 % FS (mean -+ 3 sigma, 30 samples; sigma 1.08) | within 4 | extracted array | zero |
+| drift | fast | 0.0022 % FS | at most 0.5 | extracted array | drift |
+| power | typ | 7.89 uW | at most 8 | extracted array | power |
+| power_stretch | typ | 7.89 uW (missed) | at most 4 | extracted array | power |
+| stability | typ / slow / fast | 71.1 / 70.8 / 62.3 deg | at least 60 | schematic | ota_loop |
 | vcm_stability | typ / slow / fast | 67.1 / 67.2 / 69.8 deg | at least 60 | extracted array | vcm_loop |
-| dump_stability | typ / slow / fast | 60.7 / 62.7 / 66.5 deg | at least 60 | extracted array | dump_loop |
-| startup | slow / fast | 2 / 1 cycles (before Nmid 13.75) | at most 2 | extracted array | startup |
+| dump_stability | typ / slow / fast | 72.0 / 73.7 / 72.3 deg | at least 60 | extracted array | dump_loop |
+| startup | typ / slow / fast | 2 / 2 / 1 cycles | at most 2 | extracted array | startup |
 
 The learning rows, the model agreement and the logic's rows have no bench yet: the real-number
 model, the update logic and its flow are not written (signoff/pending). Planted faults:

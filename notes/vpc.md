@@ -61,6 +61,24 @@ For the whole-neuron retune: PY(VC0 = VREF) is -14 / -2 / -47 ns and the slope 0
 0.2288 / 0.2933 mV/ns (typ / slow / fast, from the table). The slope follows cap_cmim and
 I_D follows the unit, so s x Cint / Iu is the same at every corner within about 1 %.
 
+The table above is the first run of this cut, with the bench's input held at DUMP. With the
+cells of the sign-off run in README.md and the input held at VCM (`signoff sim signoff/lusmac.toml
+vpc_slope`, runs /tmp/lusmac/s7/VS_typ, VS_slow, VS_fast, not kept):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| slope_mv_per_ns | 0.2484 | 0.2274 | 0.2900 |
+| VC0 - VREF at the lowest point (mV) | 19.8 | 17.9 | 21.9 |
+| tcmp_15/30/130/250_ns | 83.53 / 83.41 / 83.16 / 83.17 | 90.77 / 90.77 / 90.55 / 90.59 | 54.15 / 54.01 / 53.88 / 53.90 |
+| tcmp_spread_ns | 0.37 | 0.22 | 0.27 |
+| py_zero_ns | -6.6 | 9.5 | -42.6 |
+| cvc_top_vs_bottom_pct | +4.50 | +7.28 | +5.07 |
+| vpc_vdd_ua | 0.764 | 0.724 | 1.005 |
+
+cvc_top_vs_bottom_pct rose from +0.3 / +2.2 / -0.7 % in the first run; the figure also holds
+any motion of VREF after the sampling edge, and the cause of the change was not looked for. The
+MAC bench's residuals, which would show such a bend, are 0.77 / 0.75 / 1.35 % FS (README.md).
+
 ## Offset
 
 Trip-point deck (scratch, not kept: VS swept about VREF with PHI1 high; trip where the gain

@@ -1,0 +1,78 @@
+# Crossings
+
+Each block's shortest bench, run once outside CI at the crossings of the specification's ranges
+that the sign-off corners do not reach: `make crossings JOBS=8` (crossings/lusmac_crossings.toml,
+`signoff sim` at each corner, ngspice 45, ihp-sg13g2 0.3.0). The synapse array is its extraction
+from the drawn layout; the other blocks are schematic. Figures below are from the run of
+2026-12-24 on the cells of the commit that adds this file, except where a row names an earlier run.
+
+| name | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_high_cold | ss | 1.32 V | 0 C | wcs |
+| ss_low_hot | ss | 1.08 V | 85 C | wcs |
+| ff_low_hot | ff | 1.08 V | 85 C | bcs |
+| ff_low_cold | ff | 1.08 V | 0 C | bcs |
+| ss_bcs | ss | 1.08 V | 0 C | bcs (passives against slow transistors) |
+| ff_wcs | ff | 1.32 V | 85 C | wcs (passives against fast transistors) |
+
+Figures, one column a crossing:
+
+- array: lin_pct, the largest departure of one synapse's SUM current over its 32 codes from a
+  straight line (% of full scale), and iu_na, the unit current (nA).
+- shifter_op: gain of the follower, and the source's Vsd (V) at VINT 0.55 and 0.80 V.
+- ota_loop, vcm_loop: phase margin (deg); limit 60 (rows stability, vcm_stability).
+- dump_loop: phase margin in the idle, all-sink and all-source states (deg); limit 60.
+- vpc_slope: the discharge slope (mV/ns), VC0 - VREF measured at the lowest point (mV), and t_cmp
+  at the lowest and the 250 mV points (ns).
+- bias_start: each gate line's current error one cycle after the supply ramp against its
+  settled value (%), VBN / VBP / VBPC / IBIAS (the N cascode line) / VG / VCN / VBPG; the
+  architecture's aim is 0.5 %. Then VCM and DUMP (mV) one cycle after the ramp against settled.
+- neuron: err_pct against the nominal transfer (the function row holds 5 % FS at the sign-off
+  corners), recovery_ns and lead_in_ns.
+
+| bench: figures | ss_high_cold | ss_low_hot | ff_low_hot | ff_low_cold | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| array | 0.0546 / 6.24 | 0.0426 / 6.26 | 0.425 / 6.82 | 0.038 / 6.26 | 0.0232 / 6.22 | 0.615 / 6.88 |
+| shifter_op | 0.997 / 0.425 / 0.176 | 0.997 / 0.269 / 0.0357 | 0.997 / 0.369 / 0.12 | 0.997 / 0.287 / 0.0437 | 0.996 / 0.185 / 0.00293 | 0.998 / 0.608 / 0.359 |
+| ota_loop | 70.9 | 69.7 | 62.9 | 74.3 | 65.7 | 60.7 |
+| vcm_loop | 67.1 | 68.6 | 69.6 | 66.7 | 63.9 | 85.2 |
+| dump_loop | 75.4 / 73.3 / 76.0 | 76.3 / 74.2 / 77.3 | 74.9 / 72.1 / 77.1 | 74.3 / 68.9 / 77.5 | 73.5 / 71.2 / 74.3 | 79.7 / 75.4 / 94.7 |
+| vpc_slope | 0.229 / 19.2 / 94.5 / 94.2 | 0.227 / 18.8 / 84.1 / 83.8 | 0.289 / 20.7 / 51.4 / 51.2 | 0.273 / 19.9 / 75.2 / 74.8 | 0.273 / 18.2 / 89.5 / 89.2 | 0.244 / 21.4 / 54.2 / 54 |
+| bias_start | 0.48 / 0.42 / 0.21 / 0.92 / 1.42 / 0.37 / 0.20 | 0.26 / 0.44 / 1.68 / 0.30 / 1.75 / 0.52 / 0.89 | 0.05 / 0.15 / 0.85 / 0.05 / 0.81 / 0.19 / 0.35 | 0.19 / 0.10 / 0.31 / 0.39 / 0.86 / 0.02 / 0.22 | 0.51 / 0.45 / 0.33 / 0.95 / 0.85 / 0.38 / 0.02 | 0.11 / 0.23 / 1.16 / 0.14 / 1.28 / 0.30 / 0.57 |
+| bias_start | 5.05 / 8.74 | 6.17 / 8.84 | 2.57 / 3.94 | 2.50 / 4.11 | 2.50 / 4.71 | 4.70 / 7.48 |
+| neuron | 2.50 / 9.64 / 15.11 | 1.46 / 4.57 / 7.24 | 1.29 / 1.41 / 4.27 | 0.85 / 0.00 / 8.12 | 0.62 / 4.98 / 12.50 | 3.65 / 1.42 / 6.22 |
+
+The vpc_slope row is from a second run of that bench alone, after its input was referred to VCM
+(below); the dump_loop row is from the cells with the DUMP anchor's repaired zero (below).
+
+## What the crossings showed
+
+- **DUMP anchor under 60 deg (mended).** The first run, on the cells before the fix, gave the
+  all-sink state 58.9 deg at ff_low_cold and 59.1 deg at ss_bcs. Three attempts and the fix are
+  in notes/bias.md (the zero's diode at twice its current); the worst crossing is now 68.9 deg.
+  The sign-off keeps the row dump_stability at its three corners; the crossings are not rows.
+- **vpc_slope gave no PY for its lowest point at five crossings (the bench, mended).** The bench
+  held VINT at DUMP plus an offset, and DUMP settles 0.8 to -16.7 mV off VCM across the crossings
+  (bias_start's settled readings: ss_high_cold -11.6, ss_low_hot -16.7, ff_low_hot -6.2,
+  ff_low_cold +0.8, ss_bcs -11.1, ff_wcs -4.0 mV), so
+  the "15 mV" point started 1.1 / -5.8 / 3.0 / -0.2 / 6.5 mV above VREF (ss_high_cold,
+  ss_low_hot, ff_low_hot, ss_bcs, ff_wcs) and the discharge never ran. The VPC did what it
+  should at those overdrives. The bench now holds VINT at VCM plus the offset; the lowest point
+  then lands at 18 to 21 mV at every crossing and corner, and t_cmp stays within 0.4 ns from
+  the lowest to the 250 mV point everywhere. At the sign-off corners (`signoff sim signoff/lusmac.toml
+  vpc_slope`, same cells): slope 0.248 / 0.227 / 0.290 mV/ns, t_cmp 83.5 / 90.8 / 54.1 ns at the
+  lowest point (typ / slow / fast).
+- **Bias lines one cycle after the ramp over the 0.5 % aim (open).** bias_start reads VBPC
+  1.68 % and VG 1.75 % off their settled values at ss_low_hot, VBPC 1.16 % and VG 1.28 % at
+  ff_wcs, the IBIAS line 0.95 % at ss_bcs. The start-up row, which judges PY (within 0.5 % FS
+  after at most 2 cycles), is met at the three sign-off corners (2 / 2 / 1 cycles); it was not
+  run at the crossings. Not mended in this cut; listed in signoff/pending.
+- **OTA loop at 60.7 deg at ff_wcs**, 0.7 deg above the stability row's limit (fast 62.3).
+- **Whole neuron within the function row everywhere**: at most 3.65 % FS (ff_wcs, limit 5 at the
+  sign-off corners). Recovery after the negative overload is up to 9.6 ns (ss_high_cold), the
+  lead-in cycle up to 15.1 ns off its repeat (ss_high_cold), both inside the error above.
+- **The follower's source leaves saturation at VINT 0.80 V at ss_bcs** (Vsd 2.9 mV; 36 mV at
+  ss_low_hot). VINT stays below about 0.56 V in use (VCM plus 250 mV of full scale); at 0.55 V
+  the source keeps 185 mV or more at every crossing.
+- **The array** stays within 0.62 % of a straight line over one synapse's 32 codes (ff_wcs), the
+  unit at 6.22 to 6.88 nA.
