@@ -78,13 +78,15 @@ further: the width term, drawn once for that instance, the cascode's share and t
   scratch decks ran beside it). Drift still waited 8.5 minutes for the 30 zero-weight samples,
   and then needed about 26 minutes of CPU on its own: 47 s a cycle at fast, against 30 s for a
   zero-weight cycle, because every PX edge with units switching costs about 90 time points
-  (steps down to 10 ps while the decode and the units' inverters switch). Looser tolerances
+  (steps down to 10 ps around each such edge; wire loads on the decode's nodes left the count
+  unchanged). Looser tolerances
   were measured on the zero-weight deck at fast and rejected: trtol 2 or 3 moved the widths by
-  4 to 8 ns, chgtol 1e-13 by 2 to 6 ns, the trapezoidal method by 2 to 8 ns, while trtol 0.5,
+  2.5 to 8 ns, chgtol 1e-13 by 1.6 to 6 ns, the trapezoidal method by 1.4 to 7.5 ns, while trtol 0.5,
   chgtol 1e-15 or reltol 1e-5 all stayed within 0.4 ns of the configured options (scratch runs
   in /tmp/lusmac/s7, not kept). A 20 or 40 ns step limit in place of 10 ns kept the widths
   within 0.2 ns but saved only 6 to 11 % of the iterations. Fix: the zero-weight samples became
   a command bench too (`bench/parts.py zero`, the same deck), run at the lowest priority with
   the MAC parts, and the Makefile gives the tool 33 runs more than cores, for those 33 runs, so
   that drift starts at once and keeps a core to itself. The two configurations and pytest run
-  side by side.
+  side by side. Result: 24.2 minutes (1451 s) for `.ci/run` in a fresh clone, drift alone on a
+  core for 1417 s (per-bench times in doc/design_review.rst).
