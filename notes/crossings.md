@@ -66,7 +66,11 @@ The vpc_slope row is from a second run of that bench alone, after its input was 
   1.68 % and VG 1.75 % off their settled values at ss_low_hot, VBPC 1.16 % and VG 1.28 % at
   ff_wcs, the IBIAS line 0.95 % at ss_bcs. The start-up row, which judges PY (within 0.5 % FS
   after at most 2 cycles), is met at the three sign-off corners (2 / 2 / 1 cycles); it was not
-  run at the crossings. Not mended in this cut; listed in signoff/pending.
+  run at the crossings. The same bench at the sign-off corners (a scratch copy of the
+  configuration with bias_start added, runs /tmp/lusmac/s7/BS_typ, BS_slow, BS_fast, not kept)
+  misses the aim there too: VG 1.24 / 1.63 / 0.79 %, VBPC 0.59 / 0.35 / 0.53 %, VBPG 0.41 /
+  0.38 / 0.22 %, VCM 4.0 / 5.6 / 2.6 mV and DUMP 6.3 / 9.5 / 4.3 mV (typ / slow / fast). Not
+  mended in this cut; listed in signoff/pending as bias_settling.
 - **OTA loop at 60.7 deg at ff_wcs**, 0.7 deg above the stability row's limit (fast 62.3).
 - **Whole neuron within the function row everywhere**: at most 3.65 % FS (ff_wcs, limit 5 at the
   sign-off corners). Recovery after the negative overload is up to 9.6 ns (ss_high_cold), the
