@@ -97,7 +97,7 @@ Findings
      - high
      - VG about 0.2 pF with DUMP's follower gate on its own RC; VBP from a single diode; large P sources as short devices; VCN replica 220 nA; the start-up measurement fails unless its last three cycles agree within 5 ns
      - bench/startup.sp at every corner, every bias net probed
-     - startup 2 / 2 / 1 cycles; one cycle after the ramp VCM is 2.6 / 5.2 / 3.8 mV and DUMP 4.0 / 8.9 / 5.8 mV from their settled values, VBN within 0.06 mV
+     - startup 2 / 2 / 1 cycles; one cycle after the ramp VCM is 2.6 / 5.2 / 3.8 mV and DUMP 4.0 / 8.9 / 5.8 mV from their settled values, VBN within 0.06 mV; bench/bias_start.sp (scratch runs, notes/crossings.md) finds VG 1.24 / 1.63 / 0.79 % off its settled current one cycle after the ramp against the plan's 0.5 %: open (signoff/pending, bias_settling)
    * - R13 operating points by the transient fallback
      - mac.sp and drift.sp reached their operating point only by ngspice's transient fallback
      - high
