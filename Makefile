@@ -9,7 +9,7 @@ all: decks
 
 decks: $(DECKS)
 
-$(DECKS): bench/stimulus.py bench/vectors.py
+$(DECKS) &: bench/stimulus.py bench/vectors.py
 	python3 bench/stimulus.py
 
 # the main job: the whole neuron at typical, each PY width beside the nominal transfer
@@ -26,20 +26,22 @@ pytest:
 # them in the tool's order, drift's 33 serial cycles first, start at once and keep the cores
 SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 33 )))
 
-signoff: decks layout
-	@status=0; pids=""; \
+# one shell line: every configuration's sign-off started, then all waited for and printed
+SIGNOFF_ALL = pids=""; \
 	for config in $(RUNS); do \
 	  signoff run $$config -j $(SIGNOFF_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(RUNS); do cat build/$$(basename $$config .toml).signoff.log; done; \
-	exit $$status
+	for config in $(RUNS); do cat build/$$(basename $$config .toml).signoff.log; done
+
+signoff: decks layout
+	@status=0; $(SIGNOFF_ALL); exit $$status
 
 # pytest runs beside the sign-off; coupling rebuilds the layout, so it comes after
 test: decks layout
 	@status=0; \
 	python3 -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(SIGNOFF_ALL); \
 	wait $$pytest || status=1; \
 	echo "---- pytest ----"; cat build/pytest.log; \
 	$(MAKE) --no-print-directory coupling || status=1; \

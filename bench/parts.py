@@ -5,7 +5,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import measure
 import post
 import stimulus
 
@@ -73,10 +72,7 @@ def mac(folder, header, netlist, vdd, vectors):
     # cycle 0 of each part is its lead-in
     widths = []
     for part, cycles in zip(folders, slices):
-        time, (py, phi2) = measure.read_wrdata(part / "py.dat", 2)
-        measured = range(1, len(cycles) + 1)
-        post.check_phi2(time, phi2, vdd, measured)
-        widths += measure.cycle_widths(time, py, vdd, measured)
+        widths += post.read_widths(part, vdd)[2](range(1, len(cycles) + 1))
     post.mac(lambda cycles: [widths[cycle - 1] for cycle in cycles], vectors, None)
 
 
@@ -85,17 +81,9 @@ def mac(folder, header, netlist, vdd, vectors):
 def zero(folder, header, netlist, vdd, vectors):
     """One mismatch sample (the header carries its seed): the zero-weight deck, run here so that
     it runs at the parts' priority, then measured as bench/post.py measures the deck."""
-    deck = stimulus.deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + int(vectors.ZERO_CYCLES)),
-                         probes=vectors.ZERO_PROBES)
-    (folder / "run.sp").write_text(assemble(deck, header, netlist))
+    (folder / "run.sp").write_text(assemble(stimulus.zero_deck(vectors), header, netlist))
     simulate(folder)
-    time, (py, phi2) = measure.read_wrdata(folder / "py.dat", 2)
-
-    def widths_of(cycles):
-        cycles = list(cycles)
-        post.check_phi2(time, phi2, vdd, cycles)
-        return measure.cycle_widths(time, py, vdd, cycles)
-
+    time, py, widths_of = post.read_widths(folder, vdd)
     post.zero(widths_of, vectors, {"folder": folder, "vdd": vdd, "time": time, "py": py})
 
 

@@ -40,6 +40,20 @@ def check_phi2(time, phi2, vdd, cycles, t0=T0):
             raise ValueError(f"PHI2 in cycle {cycle} is not low at 1.0 us and high at 2.5 us into the cycle")
 
 
+def read_widths(folder, vdd):
+    """A deck's py.dat as (time, PY, widths_of), where widths_of(cycles, t0) gives each cycle's PY
+    width after checking PHI2's timing in those cycles."""
+    time, (py, phi2) = measure.read_wrdata(folder / "py.dat", 2)
+
+    def widths_of(cycles, t0=T0):
+        cycles = list(cycles)
+        widths = measure.cycle_widths(time, py, vdd, cycles, t0, PERIOD)
+        check_phi2(time, phi2, vdd, cycles, t0)
+        return widths
+
+    return time, py, widths_of
+
+
 def check_cycle(entry, position):
     codes, widths_ns = entry
     if len(codes) != 3 or len(widths_ns) != 3:
@@ -157,16 +171,8 @@ def main(arguments):
         return
     bench = BENCHES[arguments[0]]
     vdd = float(environment("SIGNOFF_VDD"))
-    time, (py, phi2) = measure.read_wrdata(folder / "py.dat", 2)
-    vectors = load_vectors()
-
-    def widths_of(cycles, t0=T0):
-        cycles = list(cycles)
-        widths = measure.cycle_widths(time, py, vdd, cycles, t0, PERIOD)
-        check_phi2(time, phi2, vdd, cycles, t0)
-        return widths
-
-    bench(widths_of, vectors, {"folder": folder, "vdd": vdd, "time": time, "py": py})
+    time, py, widths_of = read_widths(folder, vdd)
+    bench(widths_of, load_vectors(), {"folder": folder, "vdd": vdd, "time": time, "py": py})
 
 
 if __name__ == "__main__":

@@ -112,10 +112,15 @@ def parts(table, count):
     return [table[start:start + size] for start in range(0, len(table), size)]
 
 
+def zero_deck(table):
+    """The zero-weight deck of one mismatch sample, from a vectors module (bench/parts.py runs it)."""
+    return deck("zero-weight width, one mismatch sample", [table.ZERO_VECTOR] * (1 + int(table.ZERO_CYCLES)),
+                probes=table.ZERO_PROBES)
+
+
 DECKS = {
     "neuron.sp": lambda: deck("whole neuron, mixed vectors", [vectors.NEURON_LEAD_IN, *vectors.NEURON]),
-    "zero.sp": lambda: deck("zero-weight width, one mismatch sample", [vectors.ZERO_VECTOR] * (1 + vectors.ZERO_CYCLES),
-                            probes=vectors.ZERO_PROBES),
+    "zero.sp": lambda: zero_deck(vectors),
     "drift.sp": lambda: deck("drift with fixed inputs", [vectors.DRIFT_VECTOR] * (vectors.DRIFT_FIRST + vectors.DRIFT_COUNT)),
     "power.sp": lambda: deck("average power, full-scale codes", [vectors.POWER[0], *vectors.POWER], power=(1, 1 + len(vectors.POWER))),
     "startup.sp": lambda: deck("start-up after a supply ramp, no reset first", [vectors.STARTUP_VECTOR] * vectors.STARTUP_CYCLES,
