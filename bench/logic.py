@@ -110,6 +110,37 @@ def registers_include(rtl, folder):
     return names
 
 
+# LEARNING
+
+PATTERN_LINE = re.compile(r"^pattern ([01]) ([01]) py_ns = (-?\d+(?:\.\d+)?) target = ([01])$", re.MULTILINE)
+TARGETS = {"and": lambda a, b: a & b, "or": lambda a, b: a | b}
+ORDER = [(1, 1), (0, 1), (1, 0), (0, 0)]
+
+
+def learn_result(text, task):
+    """The learn bench's lines as a dict: epochs, learned, weights (three codes), patterns
+    ({(a, b): (py_ns, target)} in the epoch's order) and margin_pct."""
+    epochs = figure(text, "epochs")
+    learned = figure(text, "learned")
+    if epochs != int(epochs) or epochs < 0 or learned not in (0, 1):
+        raise ValueError(f"epochs = {epochs}, learned = {learned}: not a count and a flag")
+    weights = re.findall(r"^weights = (-?\d+) (-?\d+) (-?\d+)$", text, re.MULTILINE)
+    if len(weights) != 1:
+        raise ValueError(f"expected one 'weights = w0 w1 w2' line, found {len(weights)}")
+    codes = tuple(int(code) for code in weights[0])
+    if not all(-16 <= code <= 15 for code in codes):
+        raise ValueError(f"weights {codes} outside -16 to +15")
+    patterns = [(int(a), int(b), float(py), int(target)) for a, b, py, target in PATTERN_LINE.findall(text)]
+    if [(a, b) for a, b, _, _ in patterns] != ORDER:
+        raise ValueError(f"expected the patterns {ORDER} once each in order, found {patterns}")
+    for a, b, py, target in patterns:
+        if target != TARGETS[task](a, b) or not 0 <= py <= 1000:
+            raise ValueError(f"pattern {a} {b}: PY {py} ns, target {target} for {task}")
+    return {"epochs": int(epochs), "learned": int(learned), "weights": codes,
+            "patterns": {(a, b): (py, target) for a, b, py, target in patterns},
+            "margin_pct": figure(text, "margin_pct")}
+
+
 # BENCHES
 
 def reset(folder, rtl):
@@ -135,19 +166,39 @@ def logic(folder, rtl):
     print(f"failures = {failures}")
 
 
-BENCHES = {"reset": reset, "logic": logic}
+def learn(folder, rtl, task, params, max_epochs):
+    compile_bench(folder, [rtl, MODEL, ROOT / "bench/learn_tb.sv"], "learn_tb")
+    text = simulate(folder, [f"+lusmac_params={params.resolve()}", f"+task={task}", f"+max_epochs={max_epochs}"],
+                    log_name=f"learn_{task}.log")
+    result = learn_result(text, task)
+    print(f"epochs = {result['epochs']}")
+    print(f"learned = {result['learned']}")
+    print("weights = {} {} {}".format(*result["weights"]))
+    for (a, b), (py, target) in result["patterns"].items():
+        print(f"pattern {a} {b} py_ns = {py:.3f} target = {target}")
+    print(f"margin_pct = {result['margin_pct']:.3f}")
+
+
+BENCHES = {"reset": reset, "logic": logic, "learn": learn}
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Icarus benches of the update logic")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--rtl", type=Path, default=RTL, help="the update logic's source")
+    parser.add_argument("--task", choices=sorted(TARGETS), default="and", help="learn: the function learned")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="learn: the model's parameter file")
+    parser.add_argument("--max-epochs", type=int, default=30, help="learn: epochs before giving up")
     options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if not options.rtl.is_file():
-        raise FileNotFoundError(f"{options.rtl} not found")
-    BENCHES[options.bench](folder, options.rtl)
+    for path in (options.rtl, options.params):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} not found")
+    if options.bench == "learn":
+        learn(folder, options.rtl, options.task, options.params, options.max_epochs)
+    else:
+        BENCHES[options.bench](folder, options.rtl)
 
 
 if __name__ == "__main__":

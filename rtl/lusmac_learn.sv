@@ -1,6 +1,7 @@
 // Sign-delta weight update for the three synapses, one step a cycle after PHI2 falls.
+`timescale 1ns/1ps
 module lusmac_learn #(
-    parameter int COUNT_BITS = 6,    // up to 40 samples in a 1000 ns PHI2
+    parameter int COUNT_BITS = 6,    // 40 samples in a 1000 ns PHI2, up to 63
     parameter int MID = 20           // samples in half of PHI2
 ) (
     input  logic       clk,          // 20 MHz, edges 12.5 ns off the PHI edges
@@ -15,8 +16,6 @@ module lusmac_learn #(
 
     localparam logic signed [4:0] W_MAX = 5'sd15;
     localparam logic signed [4:0] W_MIN = -5'sd16;
-    localparam int SUM_BITS = COUNT_BITS + 1;
-    localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
 
     // RESET RELEASE
     // Asserted asynchronously, so the W pins go to zero at once whether or not the clock runs,
@@ -31,9 +30,10 @@ module lusmac_learn #(
     assign reset_n = reset_sync[1];
 
     // SYNCHRONISERS
-    // bits: phi2, py, dy, px2, px1, px0
-    logic [5:0] rise_meta, rise_sample;  // two stages on the rising edge
-    logic [5:0] fall_meta, fall_sample;  // two stages on the falling edge
+    // PHI2, PY and DY on both edges; PX only on rising edges, since a PX that rises at 0.30 us
+    // into the cycle meets the rising edge at 312.5 ns if it lasts over 12.5 ns
+    logic [5:0] rise_meta, rise_sample;  // phi2, py, dy, px2, px1, px0
+    logic [2:0] fall_meta, fall_sample;  // phi2, py, dy
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -49,25 +49,25 @@ module lusmac_learn #(
             fall_meta   <= '0;
             fall_sample <= '0;
         end else begin
-            fall_meta   <= {phi2, py, dy, px2, px1, px0};
+            fall_meta   <= {phi2, py, dy};
             fall_sample <= fall_meta;
         end
 
     // SAMPLE PAIR
-    // The samples fall at 12.5 + 25k ns after PHI2 rises. Each rising edge takes a rising-edge
+    // The samples are taken at 12.5 + 25k ns after PHI2 rises. Each rising edge takes a rising-edge
     // sample and the falling-edge sample after it (a half-period path), and PHI2's edges fall
     // between pairs. The count of samples with PY (or DY) high while PHI2 is high is its end time
     // in 25 ns steps: 0 for a pulse that never rises, 40 for one still high when PHI2 falls.
-    logic phi2_rise, phi2_fall, phi2_high;
+    logic phi2_on_rise, phi2_on_fall, phi2_high;
     logic [1:0] py_count_step, dy_count_step;
     logic [2:0] px_seen;
 
-    assign phi2_rise = rise_sample[5];
-    assign phi2_fall = fall_sample[5];
-    assign phi2_high = phi2_rise | phi2_fall;
-    assign py_count_step = 2'(phi2_rise & rise_sample[4]) + 2'(phi2_fall & fall_sample[4]);
-    assign dy_count_step = 2'(phi2_rise & rise_sample[3]) + 2'(phi2_fall & fall_sample[3]);
-    assign px_seen = rise_sample[2:0] | fall_sample[2:0];
+    assign phi2_on_rise = rise_sample[5];
+    assign phi2_on_fall = fall_sample[2];
+    assign phi2_high = phi2_on_rise | phi2_on_fall;
+    assign py_count_step = 2'(phi2_on_rise & rise_sample[4]) + 2'(phi2_on_fall & fall_sample[1]);
+    assign dy_count_step = 2'(phi2_on_rise & rise_sample[3]) + 2'(phi2_on_fall & fall_sample[0]);
+    assign px_seen = rise_sample[2:0];
 
     // CYCLE STATE
     logic                  phi2_was_high;
@@ -77,14 +77,6 @@ module lusmac_learn #(
     logic                  cycle_end;
 
     assign cycle_end = phi2_was_high & ~phi2_high;
-
-    // saturating count
-    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count,
-                                                  input logic [1:0] step);
-        logic [COUNT_BITS:0] sum;
-        sum = {1'b0, count} + SUM_BITS'(step);
-        return sum > SUM_BITS'(COUNT_MAX) ? COUNT_MAX : sum[COUNT_BITS-1:0];
-    endfunction
 
     // DECISION
     // Target 1 is a DY that ends after mid-scale
@@ -132,8 +124,8 @@ module lusmac_learn #(
                 dy_count <= '0;
                 active   <= px_seen;
             end else begin
-                py_count <= add(py_count, py_count_step);
-                dy_count <= add(dy_count, dy_count_step);
+                py_count <= py_count + COUNT_BITS'(py_count_step);
+                dy_count <= dy_count + COUNT_BITS'(dy_count_step);
                 active   <= active | px_seen;
             end
         end
