@@ -75,6 +75,13 @@ cells and nets, clocks propagated. The flow took 101 s of wall time and 118 s us
 system CPU on 2 threads. The learn epochs and weights equal those of `bench/rule.py` at G 25 ns,
 Tmid 500 ns and no PY delay.
 
+## Planted fault
+
+`tests/faults/no_saturation_low.patch` drops the saturation of the down step, so a weight at -16
+wraps to +15. On a patched copy the logic bench gives failures = 8, all in the cycles against the
+-16 end (signoff's faults check, its run of this fault alone, and `python3 bench/logic.py logic`
+on the copy by hand).
+
 ## Rule-level check (R1)
 
 `bench/rule.py`: PY = clip(Tmid + G x sum(code x Tx) / 1000, 0, 1000) ns, PY delay d, each fall
