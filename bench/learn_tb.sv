@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 // Plusargs: +lusmac_params=PATH (read by the model), +task=and|or, +max_epochs=N.
-// Prints epochs = N, the epochs in which some weight moved (the final epoch that moved
+// Prints for every learning cycle epoch E pattern a b py_ns X target T weights w0 w1 w2 (the
+// weights that cycle ran with), then epochs = N, the epochs in which some weight moved (the final epoch that moved
 // nothing is not counted), learned = 1 when an epoch moved nothing within max_epochs,
 // weights = w0 w1 w2, and for each pattern, measured on the model with the final weights
 // held, pattern a b py_ns = X target = T, then margin_pct = M (worst signed distance of PY
@@ -18,6 +19,7 @@ module learn_tb;
     logic py;
     logic [4:0] w0, w1, w2;             // from the logic
     logic [4:0] held0, held1, held2;    // the final weights, for the last measurement
+    logic [4:0] used0, used1, used2;    // the weights of a learning cycle, for the trajectory
     logic hold = 1'b0;
     logic moved;
 
@@ -107,8 +109,12 @@ module learn_tb;
         for (int epoch = 0; epoch < max_epochs && !learned; epoch++) begin
             any = 1'b0;
             for (int p = 0; p < 4; p++) begin
+                {used0, used1, used2} = {w0, w1, w2};
                 cycle(pattern_a[p], pattern_b[p], target_of(pattern_a[p], pattern_b[p]), 1'b0, width, stepped);
                 any |= stepped;
+                $display("epoch %0d pattern %0d %0d py_ns %.3f target %0d weights %0d %0d %0d", epoch + 1,
+                         pattern_a[p], pattern_b[p], width, target_of(pattern_a[p], pattern_b[p]),
+                         $signed(used0), $signed(used1), $signed(used2));
             end
             if (any) epochs++;
             else learned = 1'b1;
