@@ -83,3 +83,16 @@ crossings: decks layout
 	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1: $$(head -n 1 build/crossings/$$0-$$1.log)"' \
 	| sort > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+
+# the datasheet's own benches (bench/datasheet.toml), outside CI, at typical
+# PY width jitter, estimated from .noise at fixed operating points (bench/noise.sp, bench/noise.py)
+.PHONY: noise
+noise: layout
+	signoff sim bench/datasheet.toml noise --corner typ --samples 0 --out build/noise
+	cat build/noise/spec/noise/typ/post.log
+
+# average power of each block from its own supply, full-scale codes (bench/power_blocks.sp)
+.PHONY: power-blocks
+power-blocks: layout
+	signoff sim bench/datasheet.toml power_blocks --corner typ --samples 0 --out build/power_blocks
+	grep -E '^[a-z0-9_]+ += ' build/power_blocks/spec/power_blocks/typ/run.log
