@@ -1,0 +1,1 @@
+* lusmac_bias, lusmac_integrator and lusmac_shifter schematics (a stand-in)

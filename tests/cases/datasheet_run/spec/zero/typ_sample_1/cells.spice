@@ -1,0 +1,1 @@
+* lusmac_array, extracted by Magic (a stand-in: doc/datasheet.py reads only this line)

@@ -1,0 +1,199 @@
+# Lusmac datasheet
+
+Lusmac is a pulse-width-modulated neuron macro for IHP SG13G2. Each of its three synapses gates
+binary-weighted current units for the width Tx of its input pulse, so that the charge it adds
+is code x Iu x Tx. An integrator sums the charge on Cint, a source follower buffers it, and a
+voltage-to-pulse converter turns it into the width of the output pulse PY:
+
+PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns)
+
+Full scale (FS) is 1000 ns of PY. Each weight is a static signed 5-bit pin, so nothing analog is
+stored and nothing needs refresh. Offsets are untrimmed. The macro uses sg13_lv MOS, cap_cmim and
+rppd only.
+
+Every figure below names the run that made it and its view. "Extracted array" means that the
+synapse array is its extraction from the drawn layout (`make layout`) and every other block is its
+schematic with estimated wire loads. "Model" is the real-number SystemVerilog model.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | in | bias current, 200 nA sunk into the macro; the pin is the N cascode gate line |
+| PHI1 | in | integrate and sample, high 0.10 to 1.90 us of each cycle |
+| PHI2 | in | convert and reset, high 2.00 to 3.00 us of each cycle |
+| PX0, PX1, PX2 | in | input pulses, rising at 0.30 us, width Tx 0 to 1000 ns; PX0 is the constant input when learning |
+| W0_4..W0_0, W1_4..W1_0, W2_4..W2_0 | in | weights, two's complement, -16 to +15, most significant bit first |
+| PY | out | output pulse from PHI2 rising, width 0 to 1000 ns |
+
+A positive code sinks current from the integrator's input, so it lengthens PY. Code 0 steers no
+unit and adds neither current nor unit mismatch.
+
+## Timing
+
+The cycle is 3.0 us long. Times are from the cycle's start.
+
+| event | time | note |
+|---|---|---|
+| PHI1 rises | 0.10 us | the integrator integrates and the converter tracks VS |
+| weights may change | from PHI2 falling (0.00 us) to PX rising (0.30 us) | the benches change them at 0.15 us |
+| PX rises | 0.30 us | no pulse when Tx = 0 |
+| PX falls | 0.30 us + Tx, by 1.30 us | Tx up to 1000 ns |
+| PHI1 falls | 1.90 us | VS is sampled; the discharge starts, 100 ns ahead of PHI2 |
+| PHI2 rises | 2.00 us | PY rises; the integrator is reset |
+| PY falls | 2.00 us + PY | PY up to 1000 ns |
+| PHI2 falls | 3.00 us | end of the cycle |
+
+PHI1 and PHI2 must not overlap. The first cycle after power-up or after PHI2 has been held high is
+measured only after one lead-in cycle, and PY settles within 0.5 % FS in at most two cycles after
+the supply ramp (row startup). The update logic's 20 MHz clock has its edges 12.5 ns off the PHI
+edges.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V | |
+| temperature | 0 | 27 | 85 | C | |
+| IBIAS | | 200 | | nA | sunk into the macro, counted in its power |
+| clock period | | 3.0 | | us | PHI1 and PHI2 |
+| input source | | 500 | | ohm | every digital input, with 2 ns edges, in every bench |
+| PY load | | 20 | | fF | |
+| Tx | 0 | | 1000 | ns | |
+
+The sign-off corners are below. The crossings of the ranges (for example slow devices at 1.32 V
+and 0 C) were run outside the sign-off, and are recorded in notes/crossings.md.
+
+| corner | devices | VDD | temperature | passives |
+|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | 0 C | wcs |
+| fast | ff | 1.32 V | 85 C | bcs |
+
+## Figures at the corners
+
+These are the rows of the specification and the project's own rows, as `signoff run
+signoff/lusmac.toml` judges them. Only a run that ends in SIGNOFF PASS is signed off.
+
+<!-- figures: written by doc/datasheet.py from a run's spec/values.csv; edit the script, not the table -->
+Figures from the sign-off run of commit 354e4da (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
+
+| row | limit | unit | typ | slow | fast | view | bench |
+|---|---|---|---|---|---|---|---|
+| mac_error | at most 3 | % FS | 0.771 | 0.749 | 1.35 | extracted array | mac |
+| zero_weight | -4 to 4 | % FS | -3.19 / +3.29 (3sigma of 30 samples) |  |  | extracted array | zero |
+| drift | at most 0.5 | % FS |  |  | 0.00217 | extracted array | drift |
+| learn_and | at most 12 | epochs | from the sign-off run | from the sign-off run | from the sign-off run | model with the update logic | learn |
+| learn_or | at most 12 | epochs | from the sign-off run | from the sign-off run | from the sign-off run | model with the update logic | learn |
+| pins_and | at least 0.1 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | transistors | learn |
+| pins_or | at least 0.1 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | transistors | learn |
+| power | at most 8 | uW | 7.89 |  |  | extracted array | power |
+| model_agreement | at most 3 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | model against the extracted array | model |
+| function_typ | at most 3 | % FS | 0.963 |  |  | extracted array | neuron |
+| function | at most 5 | % FS | 0.963 | 2.83 | 0.755 | extracted array | neuron |
+| stability | at least 60 | deg | 71.1 | 70.8 | 62.3 | schematic | ota_loop |
+| startup | at most 2 | cycles | 2 | 2 | 1 | extracted array | startup |
+| logic_bench | at most 0 | failures | from the sign-off run |  |  | logic (RTL) | logic |
+| logic_reset | at most 0 | outputs | from the sign-off run |  |  | logic (RTL) | reset |
+| flow_slack_slow | at least 0 | ns | from the sign-off run |  |  | routed logic | flow |
+| flow_slack_fast | at least 0 | ns | from the sign-off run |  |  | routed logic | flow |
+| flow_routing | at most 0 | violations | from the sign-off run |  |  | routed logic | flow |
+| power_stretch | at most 4 | uW | 7.89 (missed) |  |  | extracted array | power |
+| mac_error_stretch | at most 1.5 | % FS | 0.771 | 0.749 | 1.35 | extracted array | mac |
+| vcm_stability | at least 60 | deg | 67.1 | 67.2 | 69.8 | extracted array | vcm_loop |
+| dump_stability | at least 60 | deg | 72.0 | 73.7 | 72.3 | extracted array | dump_loop |
+<!-- end of figures -->
+
+## Transfer and linearity
+
+The plots in this section and the next are written by doc/plots.py from the sign-off run of commit
+354e4da (its run folder build/signoff/lusmac), and name that run in their titles.
+
+![transfer](transfer.png)
+
+The transfer at the three corners, from the mac bench (synapse 0 alone) and the neuron bench (three
+synapses at once, with overloads at both ends), against the nominal line above.
+
+![MAC residual](mac_residual.png)
+
+The distance of each MAC point from the best-fit line of PY on code x Tx, which the mac_error row
+takes (bench/measure.py). The largest are those of codes -13 to -15 at Tx 1000 ns (PY 110 to
+190 ns) and of code +15 at Tx 125 ns, at every corner.
+
+The full linearity record, every code of all three synapses at every corner, comes from the model.
+Its parameter files are written by bench/characterise.py from block simulations at each corner.
+
+| record | source |
+|---|---|
+| charge of every code, synapses 0, 1 and 2, typ / slow / fast | from the sign-off run (the model command's parameter files) |
+
+## Mismatch
+
+![zero weight](zero_weight.png)
+
+The zero-weight width of the 30 fixed-seed mismatch samples at typical (zero bench), with the
+row's limit of 4 % FS on mean plus and minus three sigma.
+
+## Learning
+
+The model with the update logic learns AND and OR from zero weights. The weights learned are
+then applied as pins to the transistors (rows pins_and and pins_or).
+
+| figure | AND | OR | view |
+|---|---|---|---|
+| epochs to learn, typ / slow / fast | from the sign-off run | from the sign-off run | model with the update logic |
+| learned weights W0, W1, W2 | from the sign-off run | from the sign-off run | model with the update logic |
+| margin on the pins, typ / slow / fast | from the sign-off run | from the sign-off run | extracted array |
+
+The plot of the weights and of each pattern's PY per epoch (learning.png, `python3 doc/plots.py
+--plots learn`) is added once the learn bench exists.
+
+## Power by block
+
+`make power-blocks` at typical (bench/power_blocks.sp, extracted array, run of commit 5134e67): the
+stimulus of the power row (full-scale codes on all three synapses, +15 twice then -16 twice, 1 us
+pulses), averaged over the four cycles after the lead-in, with each block on a supply of its own.
+
+| block | power (uW) | share |
+|---|---|---|
+| bias | 2.00 | 25 % |
+| decodes (three) | 0.27 | 3 % |
+| synapse array | 0.46 | 6 % |
+| integrator | 2.81 | 36 % |
+| shifter | 1.24 | 16 % |
+| converter (VPC) | 0.88 | 11 % |
+| bias input (200 nA at VDD) | 0.24 | 3 % |
+| sum | 7.89 | |
+
+The sum agrees with the power row's figure, 7.89 uW in the sign-off run of commit 354e4da. Each
+decode takes 0.09 uW. The drivers of the clocks and inputs are the bench's, outside the row.
+
+## Noise (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the rows above
+see no noise. The jitter of PY is estimated by `make noise` from small-signal noise at the operating
+points that the cycle passes through (bench/noise.sp, bench/noise.py; typical, extracted array, run
+of commit 5134e67). The method and its limits are in notes/noise.md.
+
+| contribution | at the sampled node (uV rms) | PY (ns rms) |
+|---|---|---|
+| sampled node: OTA at its noise gain of 3.86, follower, sampling switch | 420 | 1.68 |
+| noise left on the compensation capacitor and Cint as the reset opens | 388 | 1.55 |
+| VCM, which moves between the reset, the sample and the comparator's trip | 811 | 3.24 |
+| comparator, input-referred over its 1.26 MHz bandwidth | 162 | 0.65 |
+| mid-scale sink over PHI1 | | 0.62 |
+| discharge current over 600 ns | | 0.58 |
+| total, zero weights | | 4.1 |
+
+The total is 0.41 % FS rms at s = 0.25 mV/ns. kT/C of the 1.1 pF sampled node is 61 uV (0.25 ns),
+and is part of the first line. A weight of +15 at Tx = 1 us adds 0.48 ns of its units' own noise.
+The estimate counts noise from 1 kHz. Counted from 84 kHz, above which the reset no longer cancels
+slow noise, it is 4.1 ns as well.
+
+## Layout
+
+![array](lusmac_array.png)
+
+The synapse array, 48 units in a common-centroid placement with dummies, drawn in Magic by
+layout/lusmac_array.tcl (notes/layout.md). Only the array is drawn.
