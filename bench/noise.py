@@ -25,8 +25,8 @@ FULL_TX_S = 1.0e-6
 
 # BAND
 LOW_HZ = 1e3
-# the reset-to-sample interval's corner, 1 / (2 pi 1.9 us); noise below it is partly cancelled
-# by the reset, which the main figure does not count
+# the reset-to-sample interval's corner, 1 / (2 pi 1.9 us). The reset cancels part of the noise
+# below it, and the main figure counts that noise in full; the second figure leaves it out
 CORNER_HZ = 1 / (2 * np.pi * RESET_TO_SAMPLE_S)
 HIGH_HZ = 1e10
 GRID_POINTS = 200_000

@@ -45,10 +45,10 @@ The cycle is 3.0 us long. Times are from the cycle's start.
 | PY falls | 2.00 us + PY | PY up to 1000 ns |
 | PHI2 falls | 3.00 us | end of the cycle |
 
-PHI1 and PHI2 must not overlap. The first cycle after power-up or after PHI2 has been held high is
-measured only after one lead-in cycle, and PY settles within 0.5 % FS in at most two cycles after
-the supply ramp (row startup). The update logic's 20 MHz clock has its edges 12.5 ns off the PHI
-edges.
+PHI1 and PHI2 must not overlap. The benches start with PHI2 high, so that the integrator is in
+reset, and run one lead-in cycle before the first measured one. After the supply ramp PY settles
+within 0.5 % FS in at most two cycles (row startup). The update logic's 20 MHz clock has its edges
+12.5 ns off the PHI edges.
 
 ## Operating conditions
 
@@ -74,7 +74,9 @@ and 0 C) were run outside the sign-off, and are recorded in notes/crossings.md.
 ## Figures at the corners
 
 These are the rows of the specification and the project's own rows, as `signoff run
-signoff/lusmac.toml` judges them. Only a run that ends in SIGNOFF PASS is signed off.
+signoff/lusmac.toml` judges them; each row's definition is its `about` text in
+signoff/lusmac.limits.toml or signoff/lusmac.toml. Only a run that ends in SIGNOFF PASS is signed
+off.
 
 <!-- figures: written by doc/datasheet.py from a run's spec/values.csv; edit the script, not the table -->
 Figures from the sign-off run of commit 354e4da (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
@@ -151,7 +153,7 @@ The plot of the weights and of each pattern's PY per epoch (learning.png, `pytho
 
 ## Power by block
 
-`make power-blocks` at typical (bench/power_blocks.sp, extracted array, run of commit 5134e67): the
+`make power-blocks` at typical (bench/power_blocks.sp, extracted array, run on commit a9feef1): the
 stimulus of the power row (full-scale codes on all three synapses, +15 twice then -16 twice, 1 us
 pulses), averaged over the four cycles after the lead-in, with each block on a supply of its own.
 
@@ -167,29 +169,30 @@ pulses), averaged over the four cycles after the lead-in, with each block on a s
 | sum | 7.89 | |
 
 The sum agrees with the power row's figure, 7.89 uW in the sign-off run of commit 354e4da. Each
-decode takes 0.09 uW. The drivers of the clocks and inputs are the bench's, outside the row.
+decode takes 0.09 uW. The clock and input drivers are the bench's and are not counted, as in the row.
 
 ## Noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the rows above
 see no noise. The jitter of PY is estimated by `make noise` from small-signal noise at the operating
 points that the cycle passes through (bench/noise.sp, bench/noise.py; typical, extracted array, run
-of commit 5134e67). The method and its limits are in notes/noise.md.
+on commit a9feef1). The method and its limits are in notes/noise.md.
 
 | contribution | at the sampled node (uV rms) | PY (ns rms) |
 |---|---|---|
 | sampled node: OTA at its noise gain of 3.86, follower, sampling switch | 420 | 1.68 |
 | noise left on the compensation capacitor and Cint as the reset opens | 388 | 1.55 |
 | VCM, which moves between the reset, the sample and the comparator's trip | 811 | 3.24 |
-| comparator, input-referred over its 1.26 MHz bandwidth | 162 | 0.65 |
-| mid-scale sink over PHI1 | | 0.62 |
-| discharge current over 600 ns | | 0.58 |
+| comparator, input-referred over its 1.23 MHz bandwidth | 162 | 0.65 |
+| mid-scale sink's current noise over PHI1 (1.8 us) | | 0.62 |
+| discharge current's noise over 600 ns (mid-scale PY) | | 0.58 |
 | total, zero weights | | 4.1 |
 
 The total is 0.41 % FS rms at s = 0.25 mV/ns. kT/C of the 1.1 pF sampled node is 61 uV (0.25 ns),
 and is part of the first line. A weight of +15 at Tx = 1 us adds 0.48 ns of its units' own noise.
-The estimate counts noise from 1 kHz. Counted from 84 kHz, above which the reset no longer cancels
-slow noise, it is 4.1 ns as well.
+The estimate counts noise from 1 kHz. Counted only above 84 kHz, below which the reset cancels part
+of the slow noise, it is 4.08 ns. VCM's own noise dominates, because the held sample keeps the VCM
+of the sampling edge while VREF follows VCM to the comparator's trip.
 
 ## Layout
 

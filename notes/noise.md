@@ -35,13 +35,13 @@ The bench current and the supply are ideal and noiseless.
 
 ## Findings
 
-Typical, extracted array, run of commit 5134e67 (build/noise):
+Typical, extracted array, run on commit a9feef1 (build/noise):
 
 | figure | value |
 |---|---|
 | integrator noise gain, from the OTA's non-inverting input to VINT | 3.86 |
 | VCM's residual on the sampled node against VREF at low frequency | 0.46 |
-| comparator gain to its first stage, and bandwidth | 39.0, 1.26 MHz |
+| comparator gain to its first stage, and bandwidth | 39.0, 1.23 MHz |
 | unit current, and its noise against 2qI at 100 kHz | 6.25 nA, 0.98 |
 | sampled node | 420 uV, 1.68 ns |
 | reset | 388 uV, 1.55 ns |
