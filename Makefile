@@ -3,7 +3,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 DECKS := bench/neuron.sp bench/zero.sp bench/drift.sp bench/power.sp bench/startup.sp
 
-.PHONY: all decks neuron pytest signoff test crossings clean
+.PHONY: all decks neuron model learn flow pytest signoff test crossings clean
 
 all: decks
 
@@ -17,14 +17,30 @@ neuron: decks layout
 	signoff sim signoff/lusmac.toml neuron --corner typ --samples 0 --out build/neuron
 	cat build/neuron/spec/neuron/typ/post.log
 
+# the real-number model against the transistors at typical, each parameter measured first
+model: decks layout
+	signoff sim signoff/lusmac.toml model --corner typ --samples 0 --out build/model
+	cat build/model/spec/model/typ/command.log
+
+# AND and OR learned by the model with the update logic at typical, then applied as pins
+learn: decks layout
+	signoff sim signoff/lusmac.toml learn --corner typ --samples 0 --out build/learn
+	cat build/learn/spec/learn/typ/command.log
+
+# the update logic through the stock OpenROAD flow, timed at the kit's slow and fast corners
+flow:
+	signoff sim signoff/lusmac.toml flow --out build/flow
+	cat build/flow/spec/flow/*/command.log
+
 pytest:
 	python3 -m pytest -q tests
 
 # Every configuration is signed off at once, each into its own log, printed when all have ended.
-# The MAC benches (3 corners) and the zero-weight samples (30) run their ngspice at the lowest
-# priority (bench/parts.py), so those 33 runs are not counted against the cores: the runs after
-# them in the tool's order, drift's 33 serial cycles first, start at once and keep the cores
-SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 33 )))
+# The learn, model and MAC benches (3 corners each) and the zero-weight samples (30) run their
+# ngspice at the lowest priority (bench/parts.py), so those 42 runs are not counted against the
+# cores: the runs after them in the tool's order, drift's 33 serial cycles first, start at once
+# and keep the cores
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 42 )))
 
 # one shell line: every configuration's sign-off started, then all waited for and printed
 SIGNOFF_ALL = pids=""; \
