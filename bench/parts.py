@@ -30,7 +30,7 @@ def assemble(deck, header, netlist):
 
 
 # The MAC parts and the zero-weight samples run at the lowest priority: the sign-off counts
-# a MAC bench as one run though it starts five ngspice, and starts its runs in the order of the
+# a MAC bench as one run though it starts two ngspice, and starts its runs in the order of the
 # rows, drift's 33 serial cycles after the 30 samples. At the lowest priority these take only
 # the cores that the other runs leave, so drift can start at once and run at full speed
 NICENESS = 19

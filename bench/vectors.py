@@ -25,7 +25,7 @@ MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))
 MAC = [((code, 0, 0), (1000, 0, 0)) for code in range(-16, 16)]
 MAC += [((code, 0, 0), (tx, 0, 0)) for tx in (125, 250, 500) for code in (15, -16)]
 # the sequence runs as this many decks side by side, each after its own lead-in cycle
-MAC_PARTS = 5
+MAC_PARTS = 2
 
 # ZERO WEIGHT
 # one lead-in cycle, then the measured cycle, with every weight at zero and full input pulses.
