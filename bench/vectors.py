@@ -54,3 +54,17 @@ STARTUP_CYCLES = 6
 # the bias nets, compared one cycle after the ramp with the last cycle at the same phase
 STARTUP_PROBES = ("v(ibias)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbpc)", "v(xdut.vcm)", "v(xdut.dump)",
                   "v(xdut.xbias.vg)", "v(xdut.xint.vcn)")
+
+# MODEL
+# the real-number model against the transistors: one epoch of the four learning patterns, (1,1),
+# (0,1), (1,0), (0,0), with PX0 the constant input at 1000 ns, at one fixed weight set; then two
+# mixed cycles with partial widths and both signs inside the linear range. The characterisation
+# uses none of these
+MODEL_WEIGHTS = (-6, 4, 4)
+MODEL = [(MODEL_WEIGHTS, (1000, 1000 * a, 1000 * b)) for a, b in ((1, 1), (0, 1), (1, 0), (0, 0))]
+MODEL += [
+    ((11, -7, 9), (900, 400, 700)),    # +13.4
+    ((-14, 8, -5), (800, 600, 900)),   # -10.9
+]
+MODEL_LEARN = 4  # the first four are the learning patterns
+MODEL_LEAD_IN = MODEL[0]
