@@ -44,6 +44,13 @@ def cosimulate(folder, params, task):
     result["trajectory"] = [line for line in text.splitlines() if line.startswith("epoch ")]
     if len(result["trajectory"]) != 4 * (result["epochs"] + result["learned"]):
         raise ValueError(f"{task}: {len(result['trajectory'])} trajectory lines for {result['epochs']} epochs")
+
+    # An epoch also moves nothing when every step it asks for is stopped by saturation. The rule
+    # is then still unmet, and some pattern lies on the wrong side of mid-scale on the model.
+    patterns = result["patterns"]
+    result["model_margin_pct"] = margin_pct([patterns[pattern][0] for pattern in logic.ORDER],
+                                            [patterns[pattern][1] for pattern in logic.ORDER])
+    result["saturated"] = bool(result["learned"]) and result["model_margin_pct"] <= 0
     return result
 
 
@@ -69,14 +76,20 @@ def main(folder, header, netlist, vdd):
     results = {}
     for task in TASKS:
         result = results[task] = cosimulate(folder / f"learn_{task}", params, task)
+        # each learning cycle, for the datasheet's plot (doc/plots.py)
         for line in result["trajectory"]:
-            print(f"{task} {line}")
+            print(line)
+        if result["saturated"]:
+            result["learned"] = 0
+            print(f"{task.upper()}: not learned: after {result['epochs']} epochs the steps were stopped by "
+                  f"saturation at weights {result['weights']}, with a pattern on the wrong side on the model")
+        elif not result["learned"]:
+            print(f"{task.upper()}: not learned within {MAX_EPOCHS} epochs, weights {result['weights']}")
         if result["learned"]:
             print(f"{task.upper()}: learned in {result['epochs']} epochs, weights {result['weights']}")
             post.figure(f"{task}_epochs", result["epochs"])
         else:
             # printed beyond the cap, so that the row fails with the reason beside it
-            print(f"{task.upper()}: not learned within {MAX_EPOCHS} epochs, weights {result['weights']}")
             post.figure(f"{task}_epochs", MAX_EPOCHS + 1)
 
     # the learned weights as pins, both decks side by side
@@ -96,7 +109,7 @@ def main(folder, header, netlist, vdd):
         for index, (a, b) in enumerate(logic.ORDER):
             transistor = f", transistors {widths[task][index]:.1f} ns" if task in widths else ""
             print(f"{task.upper()} pattern ({a},{b}) target {targets[index]}: model {model_widths[index]:.1f} ns{transistor}")
-        post.figure(f"model_{task}_margin_pct", margin_pct(model_widths, targets))
+        post.figure(f"model_{task}_margin_pct", results[task]["model_margin_pct"])
         if task in widths:
             post.figure(f"{task}_margin_pct", margin_pct(widths[task], targets))
 

@@ -67,8 +67,10 @@ array's GDS; its worst figures are 2.76 um (limit 20) and 0.40 um (Metal3, limit
 
 ## Tools and commands
 
-The project needs ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
-scipy, pytest and klayout, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS
+The project needs ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (the
+model and the update logic), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with numpy, scipy, pytest, klayout and matplotlib, and `signoff`, the
+project's sign-off tool. Only a run whose last line is SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the open list,
 `signoff/pending`.
 
@@ -77,6 +79,11 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
     make coupling   # extract the array and print the coupling into the bias lines, SUM and DUMP
     make test       # pytest beside signoff run on every configuration in signoff/, then coupling
     make crossings  # block benches at the crossings of the ranges, outside CI (notes/crossings.md)
+    make model      # the model's parameters measured at typical, then the model against the transistors
+    make learn      # AND and OR learned by the model with the update logic at typical, then run as pins
+    make flow       # the update logic through the stock OpenROAD flow, timed at slow and fast
+    make noise         # PY width jitter at typical, estimated from .noise (notes/noise.md), outside CI
+    make power-blocks  # average power of each block from its own supply, full-scale codes, outside CI
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
 
@@ -85,10 +92,13 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
 | folder | content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; lusmac_neuron is the top, wiring only |
-| bench/ | ngspice decks, the stimulus writer (stimulus.py, vectors.py) and the measurements (measure.py, post.py) |
+| bench/ | ngspice decks, the stimulus writer (stimulus.py, vectors.py), the measurements (measure.py, post.py), the characteriser (characterise.py) and the command benches (parts, model, learn, logic, flow) with their SystemVerilog testbenches |
+| model/ | the real-number SystemVerilog model of the neuron |
+| rtl/ | the sign-delta weight-update logic |
+| flow/ | the stock OpenROAD flow's configuration, constraints and timing script for the logic |
 | signoff/ | the locked limits, the configuration and the open list |
-| tests/ | pytest for the measurements and the stimulus; tests/faults holds the planted fault |
+| tests/ | pytest for the measurements, the stimulus, the logic, the model and the scripts; tests/faults holds the planted faults, tests/cases the inputs written here |
 | notes/ | design failures met, with cause and fix, and block figures |
-| doc/ | the design review table (design_review.rst) and the picture of the drawn array |
+| doc/ | the datasheet (datasheet.md; its table by doc/datasheet.py, its plots by doc/plots.py, the model's linearity record by doc/linearity.py), the design review table and the picture of the drawn array |
 | layout/ | the Magic script of the synapse array, our rule script, the coupling script and the plot |
 | crossings/ | the configuration of the crossings runs |
