@@ -15,15 +15,12 @@ import post
 import stimulus
 import vectors
 
-HERE = Path(__file__).resolve().parent
 CODES = range(-16, 16)
 SYNAPSES = range(3)
 
 # the cycle as bench/stimulus.py drives it, between the 50 % points of the 2 ns edges
 PHI1_NS = 1800.0
 
-# VINT held above VCM in the table deck, near its level at the zero-weight sample
-VINT_HELD = 0.15
 # the VPC deck's one discharge starts this far above VREF, so that it passes every level of the range
 VPC_START = 0.26
 # half-width of the windows about the zero-weight levels in which the follower's gain and the
@@ -88,21 +85,24 @@ def deck(title, header, netlist, body, control):
 # TABLE DECK
 # The decode and the array with static pins and PX high. SUM and DUMP are held through 500 ohm
 # at the bias block's VCM, taken from a first operating point; the source on SUM carries the
-# current sunk from SUM. The weight pins step through the codes, one synapse at a time and each
-# synapse's 32 codes in Gray order, with 0.25 us ramps and 1 us holds, and each hold is read
-# twice near its end. As DC points (a sweep or operating points with alter) every step that
-# flips a group failed Newton from the last point and fell back on gmin stepping: 1.5 s a code,
+# current sunk from SUM. The weight pins step through the codes with 2 ns edges, one synapse at a
+# time and each synapse's 32 codes in Gray order, holding each code 1 us, and each hold is read
+# twice near its end. As DC points (a sweep, or operating points with alter) every step that
+# flipped a group failed Newton from the last point and fell back on gmin stepping: 1.5 s a code,
 # 150 s for the table at typical. This transient with its truncation error check turned off
-# steps over each flip in about 40 iterations and gives the same currents within 1e-5.
-# Held from the VCM node itself, the SUM current ran through the VCM buffer and each flip cost
-# three times as much
+# gives the same currents within 2e-4 nA of one with the check (slow). Held from the VCM node
+# itself, the SUM current ran through the VCM buffer and each flip cost three times as much.
+# Ramps of 0.25 us in place of the edges cost half as much at typical, but stopped on "timestep
+# too small" at slow
 
 TABLE_HOLD = 1e-6
-TABLE_RAMP = 0.25e-6
 TABLE_READ = (0.75, 0.99)  # within each hold; the two readings must agree
-TABLE_SETTLED_NA = 0.01
-# largest time step: with 1 us (half a hold) a flip at typical stopped on "timestep too small"
+# within 0.1 % and 5 pA: at slow the P sources still move 0.03 % after a group of 8 is steered
+TABLE_SETTLED = (1e-3, 0.005)
+# largest time step: with 1 us a flip at typical stopped on "timestep too small"; a run that
+# stops so anyway runs once more with 0.2 us (RETRIES)
 TABLE_STEP = 0.25e-6
+TABLE_RETRY = (f" 0 {stimulus.seconds(TABLE_STEP)}\n", " 0 0.2u\n")
 
 
 def gray_word(position):
@@ -115,12 +115,12 @@ def table_codes():
             for synapse in SYNAPSES for position in range(len(CODES))]
 
 
-def ramped(levels):
-    """A PWL source text at logic levels, holding levels[k] from k x TABLE_HOLD after a ramp."""
+def stepped(levels):
+    """A PWL source text at logic levels, holding levels[k] from k x TABLE_HOLD."""
     points = [(0.0, levels[0])]
     for hold, (old, new) in enumerate(zip(levels, levels[1:]), start=1):
         if new != old:
-            points += [(hold * TABLE_HOLD, old), (hold * TABLE_HOLD + TABLE_RAMP, new)]
+            points += [(hold * TABLE_HOLD - stimulus.EDGE / 2, old), (hold * TABLE_HOLD + stimulus.EDGE / 2, new)]
     return pwl(points)
 
 
@@ -134,7 +134,7 @@ def table_deck(header, netlist):
         body += held(f"px{synapse}", f"px{synapse}", "{vdd}")
         for bit in range(4, -1, -1):
             levels = [bool(step and step[0] == synapse and (step[1] & 0x1F) >> bit & 1) for step in steps]
-            body += [f"vw{synapse}_{bit} w{synapse}_{bit}_s 0 {ramped(levels)}",
+            body += [f"vw{synapse}_{bit} w{synapse}_{bit}_s 0 {stepped(levels)}",
                      f"rw{synapse}_{bit} w{synapse}_{bit}_s w{synapse}_{bit} 500"]
     body += ["", "* BLOCKS"]
     for synapse in SYNAPSES:
@@ -158,7 +158,8 @@ def read_table(time, sunk, common):
         raise ValueError(f"table deck: ends at {time[-1]:g} s, before its last hold")
     readings = np.array([[np.interp((hold + fraction) * TABLE_HOLD, time, sunk) for fraction in TABLE_READ]
                          for hold in range(len(steps))]) * 1e9
-    unsettled = np.abs(readings[:, 1] - readings[:, 0]) > TABLE_SETTLED_NA
+    relative, absolute = TABLE_SETTLED
+    unsettled = np.abs(readings[:, 1] - readings[:, 0]) > relative * np.abs(readings[:, 1]) + absolute
     if unsettled.any():
         hold = int(np.nonzero(unsettled)[0][0])
         raise ValueError(f"table deck: hold {hold} moves {readings[hold, 1] - readings[hold, 0]:.4g} nA, not settled")
@@ -272,12 +273,14 @@ def discharge(time, vc, vref, py, phi1, vdd, centre_mv, half_mv=WINDOW_MV):
 # RAMP DECK
 # The integrator behind the bias with the shifter on VINT: released from reset at 0.2 us, then
 # PHI1 high for 1.8 us with no input, so that VINT ramps with the mid-scale sink alone. Its
-# current is known from the table deck, so the slope gives the capacitance that the charge
+# current is known from the integrator deck, so the slope gives the capacitance that the charge
 # meets, as the model counts it
 
 RAMP_PHI2 = 0.2e-6
 RAMP_PHI1 = (0.3e-6, 2.1e-6)
-RAMP_FIT = (1.2e-6, 2.0e-6)  # the OTA settles with about 0.2 us after PHI1 rises
+# the step response at PHI1 rising overshoots by 0.9 mV and is within 0.03 mV of the final line
+# 0.9 us later (typical)
+RAMP_FIT = (1.2e-6, 2.0e-6)
 RAMP_STOP = 2.1e-6
 
 
@@ -312,14 +315,14 @@ ZERO_PROBES = ("v(phi1)", "v(xdut.vint)", "v(xdut.vcm)", "v(xdut.vs)", "v(xdut.v
 
 
 def zero_deck():
-    return stimulus.deck("zero-weight width for the model's mid-scale (written by bench/characterise.py)",
+    return stimulus.deck("zero-weight width for the model's characterisation",
                          [vectors.ZERO_VECTOR] * 2, probes=ZERO_PROBES)
 
 
-def head_start(time, phi1, phi2, vdd, begin):
+def head_start(phi1_time, phi1, phi2_time, phi2, vdd, begin):
     """PHI1 falling to PHI2 rising in ns, at their 50 % points, in the cycle from begin."""
-    fall = measure.falling_edge(time, phi1, vdd / 2, begin, begin + stimulus.PERIOD)
-    rise = measure.falling_edge(time, -phi2, -vdd / 2, fall, begin + stimulus.PERIOD)
+    fall = measure.falling_edge(phi1_time, phi1, vdd / 2, begin, begin + stimulus.PERIOD)
+    rise = measure.falling_edge(phi2_time, -phi2, -vdd / 2, fall, begin + stimulus.PERIOD)
     return (rise - fall) * 1e9
 
 
@@ -426,34 +429,36 @@ def with_cpu_time(text):
     return text.replace(".endc", "rusage time\n.endc")
 
 
-# A whole-neuron deck can stop on "timestep too small" as the comparator flips at a PY fall: the
-# model bench's deck at typical did at 6.554 us with the 10 ns step, deterministically, and ran
-# through with 9 ns (and with 5 ns, or chgtol 1e-15). Such a deck runs once more with 9 ns; steps
-# of 5 and 10 ns give widths within 0.4 ns (notes/neuron.md)
+# RETRIES
+# ngspice can stop on "timestep too small" (each time at the IBIAS node) with these models. The
+# model bench's whole-neuron deck at typical did, as the comparator flipped at a PY fall 6.554 us
+# into the run, every time with the 10 ns step, and ran through with 9 ns (or 5 ns, or chgtol
+# 1e-15); steps of 5 and 10 ns give widths within 0.4 ns (notes/neuron.md). Such a deck runs once
+# more with its step changed, and the run says so
 TOO_SMALL = "Timestep too small"
-RETRY_STEP = "9n"
+NEURON_RETRY = (f"\ntran {stimulus.STEP} ", "\ntran 9n ")
 
 
-def simulate_neuron(folder):
-    """parts.simulate on a whole-neuron deck, run again with RETRY_STEP if ngspice stopped on a
-    time step too small; returns a note of the retry, or None."""
+def simulate(folder, retry=None):
+    """parts.simulate, run once more with the deck's text changed by retry = (old, new) if ngspice
+    stopped on a time step too small; returns a note of the retry, or None."""
     try:
         parts.simulate(folder)
         return None
     except RuntimeError:
         log = folder / "run.log"
-        if not log.is_file() or TOO_SMALL not in log.read_text():
+        if retry is None or not log.is_file() or TOO_SMALL not in log.read_text():
             raise
-    first = re.search(r"Timestep too small; time = (\S+)", (folder / "run.log").read_text())
+    first = re.search(r"Timestep too small; time = ([^,\s]+)", (folder / "run.log").read_text())
     (folder / "run.log").rename(folder / "first.log")
+    old, new = retry
     deck = (folder / "run.sp").read_text()
-    step = f"\ntran {stimulus.STEP} "
-    if deck.count(step) != 1:
-        raise RuntimeError(f"{folder.name}: no '{step.strip()}' line to rerun with {RETRY_STEP}")
-    (folder / "run.sp").write_text(deck.replace(step, f"\ntran {RETRY_STEP} "))
+    if deck.count(old) != 1:
+        raise RuntimeError(f"{folder.name}: no '{old.strip()}' to change for the second run")
+    (folder / "run.sp").write_text(deck.replace(old, new))
     parts.simulate(folder)
-    return (f"{folder.name}: ngspice stopped on a time step too small at {first.group(1) if first else '?'} s "
-            f"with the {stimulus.STEP} step, and ran through with {RETRY_STEP}")
+    return (f"{folder.name}: ngspice stopped on a time step too small at {first.group(1) if first else '?'} s, "
+            f"and ran through with '{old.strip()}' changed to '{new.strip()}'")
 
 
 def run_decks(folder, decks, workers=None):
@@ -465,14 +470,13 @@ def run_decks(folder, decks, workers=None):
         (run / "run.sp").write_text(with_cpu_time(text))
         folders[name] = run
     with ThreadPoolExecutor(max_workers=min(len(folders), workers or jobs())) as pool:
-        outcomes = [pool.submit(simulate_neuron if name in NEURON_DECKS else parts.simulate, run)
-                    for name, run in folders.items()]
+        outcomes = [pool.submit(simulate, run, RETRIES.get(name)) for name, run in folders.items()]
         notes = [note for note in (outcome.result() for outcome in outcomes) if note]
     return folders, {name: cpu_seconds(run) for name, run in folders.items()}, notes
 
 
 DECKS = ("zero", "table", "integrator", "shifter", "vpc", "ramp")
-NEURON_DECKS = ("zero",)
+RETRIES = {"zero": NEURON_RETRY, "table": TABLE_RETRY}
 
 
 def characterise(folder, header, netlist, vdd, workers=None):
@@ -510,7 +514,7 @@ def parameters(folder, vdd, cpu, notes=()):
     probe_time, (phi1, vint, vcm, vs, vref, vc) = measure.read_wrdata(runs["zero"] / "probes.dat", len(ZERO_PROBES))
     _, (_, phi2) = measure.read_wrdata(runs["zero"] / "py.dat", 2)
     begin = stimulus.T0 + stimulus.PERIOD
-    head = head_start(time, np.interp(time, probe_time, phi1), phi2, vdd, begin)
+    head = head_start(probe_time, phi1, time, phi2, vdd, begin)
     split = measure.zero_split(probe_time, vint, vcm, vs, vref, vc, time, py, vdd, begin)
 
     # follower gain about the zero-weight VINT
@@ -532,9 +536,9 @@ def parameters(folder, vdd, cpu, notes=()):
     comments = [
         f"Written by bench/characterise.py at corner {corner} "
         f"({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C), from the decks",
-        "table (decode and array at static codes, mid-scale sink and clip levels: DC), shifter (follower: DC),",
-        "vpc (discharge and comparator: transient), ramp (integrator on the mid-scale sink: transient),",
-        "zero (whole neuron, lead-in and one zero-weight cycle: transient)",
+        "table (decode and array, each code held 1 us: quasi-static transient), integrator (mid-scale sink and",
+        "clip levels: DC), shifter (follower: DC), vpc (discharge and comparator: transient), ramp (integrator",
+        "on the mid-scale sink: transient), zero (whole neuron, lead-in and one zero-weight cycle: transient)",
         f"zero-weight width {tmid:.2f} ns; idle array {idle:.4f} nA; ramp {ramp * 1e3:.3f} mV/us "
         f"(residual {ramp_residual:.3f} mV)",
         f"chain at zero weights: VINT - VCM {split['integrator_mv']:.2f} mV, follower {split['follower_mv']:.2f} mV, "

@@ -31,6 +31,8 @@ def model_widths(params, cycles, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cycles = [post.check_cycle(entry, position) for position, entry in enumerate(cycles)]
+    if not cycles:
+        raise ValueError("no cycles for the model")
     write_vectors(folder / "vectors.txt", cycles)
     compiled = folder / "model.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(MODEL), str(DRIVER)],
@@ -78,7 +80,7 @@ def transistor_widths(folder, header, netlist, vdd, cycles, title, lead_in=None)
     lead_in = post.check_cycle(lead_in if lead_in is not None else cycles[0], "lead-in")
     deck = stimulus.deck(title, [lead_in, *cycles])
     (folder / "run.sp").write_text(characterise.with_cpu_time(parts.assemble(deck, header, netlist)))
-    note = characterise.simulate_neuron(folder)
+    note = characterise.simulate(folder, characterise.NEURON_RETRY)
     if note:
         print(f"note: {note}")
     return post.read_widths(folder, vdd)[2](range(1, len(cycles) + 1))
@@ -104,10 +106,11 @@ def main():
     if not 1 <= learn <= len(table):
         raise ValueError(f"MODEL_LEARN = {learn} for {len(table)} vectors")
 
-    # the compared deck beside the characterisation's decks
+    # the compared deck beside the characterisation's decks, which run two at a time: the zero-weight
+    # deck beside the table deck and then the short ones
     with ThreadPoolExecutor(max_workers=2) as pool:
         params = pool.submit(characterise.characterise, folder / "characterise", header, netlist, vdd,
-                             max(1, characterise.jobs() - 1))
+                             max(1, min(2, characterise.jobs() - 1)))
         neuron = pool.submit(transistor_widths, folder / "neuron", header, netlist, vdd, table,
                              "model agreement vectors", vectors.MODEL_LEAD_IN)
         params, transistors = params.result(), neuron.result()

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -80,7 +79,7 @@ def test_model_stops_on_missing_parameters(tmp_path):
 
 
 def test_model_fails_on_bad_vectors(tmp_path):
-    with pytest.raises(ValueError):
+    with pytest.raises(RuntimeError, match="out of range"):
         model.model_widths(NOMINAL, [((16, 0, 0), (0, 0, 0))], tmp_path)
     with pytest.raises(ValueError):
         model.model_widths(NOMINAL, [((1, 0), (1000, 0))], tmp_path)
@@ -100,7 +99,7 @@ def test_driver_stops_on_a_garbled_vector_file(tmp_path):
 def test_model_warns_at_another_head_start(tmp_path):
     path = write_params(tmp_path / "late.params", lambda lines: [line.replace("head_start_ns 100.0", "head_start_ns 80.0")
                                                                  for line in lines])
-    with pytest.raises(RuntimeError, match="warning"):
+    with pytest.raises(RuntimeError, match="(?i)warning"):
         model.model_widths(path, [((0, 0, 0), (0, 0, 0))], tmp_path)
 
 
