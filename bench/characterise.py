@@ -15,15 +15,12 @@ import post
 import stimulus
 import vectors
 
-HERE = Path(__file__).resolve().parent
 CODES = range(-16, 16)
 SYNAPSES = range(3)
 
 # the cycle as bench/stimulus.py drives it, between the 50 % points of the 2 ns edges
 PHI1_NS = 1800.0
 
-# VINT held above VCM in the table deck, near its level at the zero-weight sample
-VINT_HELD = 0.15
 # the VPC deck's one discharge starts this far above VREF, so that it passes every level of the range
 VPC_START = 0.26
 # half-width of the windows about the zero-weight levels in which the follower's gain and the
@@ -102,7 +99,8 @@ TABLE_HOLD = 1e-6
 TABLE_READ = (0.75, 0.99)  # within each hold; the two readings must agree
 # within 0.1 % and 5 pA: at slow the P sources still move 0.03 % after a group of 8 is steered
 TABLE_SETTLED = (1e-3, 0.005)
-# largest time step: with 1 us (half a hold) a flip at typical stopped on "timestep too small"
+# largest time step: with 1 us a flip at typical stopped on "timestep too small"; a run that
+# stops so anyway runs once more with 0.2 us (RETRIES)
 TABLE_STEP = 0.25e-6
 TABLE_RETRY = (f" 0 {stimulus.seconds(TABLE_STEP)}\n", " 0 0.2u\n")
 
@@ -275,12 +273,14 @@ def discharge(time, vc, vref, py, phi1, vdd, centre_mv, half_mv=WINDOW_MV):
 # RAMP DECK
 # The integrator behind the bias with the shifter on VINT: released from reset at 0.2 us, then
 # PHI1 high for 1.8 us with no input, so that VINT ramps with the mid-scale sink alone. Its
-# current is known from the table deck, so the slope gives the capacitance that the charge
+# current is known from the integrator deck, so the slope gives the capacitance that the charge
 # meets, as the model counts it
 
 RAMP_PHI2 = 0.2e-6
 RAMP_PHI1 = (0.3e-6, 2.1e-6)
-RAMP_FIT = (1.2e-6, 2.0e-6)  # the OTA settles with about 0.2 us after PHI1 rises
+# the step response at PHI1 rising overshoots by 0.9 mV and is within 0.03 mV of the final line
+# 0.9 us later (typical)
+RAMP_FIT = (1.2e-6, 2.0e-6)
 RAMP_STOP = 2.1e-6
 
 
@@ -315,7 +315,7 @@ ZERO_PROBES = ("v(phi1)", "v(xdut.vint)", "v(xdut.vcm)", "v(xdut.vs)", "v(xdut.v
 
 
 def zero_deck():
-    return stimulus.deck("zero-weight width for the model's mid-scale (written by bench/characterise.py)",
+    return stimulus.deck("zero-weight width for the model's characterisation",
                          [vectors.ZERO_VECTOR] * 2, probes=ZERO_PROBES)
 
 

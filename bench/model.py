@@ -106,10 +106,11 @@ def main():
     if not 1 <= learn <= len(table):
         raise ValueError(f"MODEL_LEARN = {learn} for {len(table)} vectors")
 
-    # the compared deck beside the characterisation's decks
+    # the compared deck beside the characterisation's decks, which run two at a time: the zero-weight
+    # deck beside the table deck and then the short ones
     with ThreadPoolExecutor(max_workers=2) as pool:
         params = pool.submit(characterise.characterise, folder / "characterise", header, netlist, vdd,
-                             max(1, characterise.jobs() - 1))
+                             max(1, min(2, characterise.jobs() - 1)))
         neuron = pool.submit(transistor_widths, folder / "neuron", header, netlist, vdd, table,
                              "model agreement vectors", vectors.MODEL_LEAD_IN)
         params, transistors = params.result(), neuron.result()

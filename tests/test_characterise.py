@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -343,3 +345,17 @@ def test_cpu_seconds(tmp_path):
     (tmp_path / "run.log").write_text("no time\n")
     with pytest.raises(ValueError):
         characterise.cpu_seconds(tmp_path)
+
+
+def test_characterise_command(fake):
+    env = dict(os.environ, SIGNOFF_DIR=str(fake), SIGNOFF_HEADER=str(fake / "h.spice"), SIGNOFF_NETLIST=str(fake / "n.spice"),
+               SIGNOFF_VDD="1.2", LUSMAC_JOBS="2")
+    result = subprocess.run([sys.executable, str(ROOT / "bench/characterise.py"), str(fake / "out.params")], env=env,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert characterise.read_parameters(fake / "out.params")[0]["tcmp_ns"] == pytest.approx(80, abs=0.2)
+    for arguments, extra in (([], {}), ([str(fake / "out.params")], {"SIGNOFF_VDD": ""}),
+                             ([str(fake / "out.params")], {"FAKE_FAIL": "vpc"})):
+        result = subprocess.run([sys.executable, str(ROOT / "bench/characterise.py"), *arguments], env=dict(env, **extra),
+                                capture_output=True, text=True, cwd=ROOT)
+        assert result.returncode != 0 and "characterise.py failed" in result.stderr
