@@ -353,17 +353,15 @@ def check_range(name, value):
 
 
 def check_table(table):
-    """Every code's current has the code's sign and lies within the unit's sane range per code."""
+    """Every code's current lies within the unit's sane range per code, and code 0 sinks none.
+    Its sign and its order over the codes are written as measured: the model follows the
+    circuit, slips included, and the MAC rows judge the transfer on the transistors."""
     for (synapse, code), current in sorted(table.items()):
         if code == 0:
             if abs(current) > 0.05:
                 raise ValueError(f"synapse {synapse} code 0 sinks {current:.4g} nA, expected none")
             continue
-        check_range("unit_na", current / code)
-    for synapse in SYNAPSES:
-        column = [table[(synapse, code)] for code in CODES]
-        if np.any(np.diff(column) <= 0):
-            raise ValueError(f"synapse {synapse}: the current does not rise with every code")
+        check_range("unit_na", abs(current / code))
 
 
 SCALARS = ("cint_pf", "mid_na", "gain_follower", "slope_mv_per_ns", "lag_mv", "tcmp_ns", "head_start_ns",

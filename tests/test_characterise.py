@@ -86,14 +86,22 @@ def nominal_table(change=None):
 
 @pytest.mark.parametrize("change", [
     {(1, 7): 2 * 43.75},     # a factor of two
-    {(0, -3): 18.75},        # a swapped sign
+    {(1, -7): -43.75 / 3},   # a third
     {(2, 0): 0.5},           # code 0 sinking
-    {(0, 5): 30.0, (0, 4): 30.5},  # not rising with the code
 ])
 def test_check_table_fails(change):
     characterise.check_table(nominal_table())
     with pytest.raises(ValueError):
         characterise.check_table(nominal_table(change))
+
+
+@pytest.mark.parametrize("change", [
+    {(0, -3): 18.75},        # a swapped sign
+    {(0, 5): 30.0, (0, 4): 30.5},  # not rising with the code
+    {(synapse, code): -6.25 * code for synapse in range(3) for code in range(-16, 16)},  # every sign inverted
+])
+def test_check_table_keeps_the_circuit_as_measured(change):
+    characterise.check_table(nominal_table(change))
 
 
 # INTEGRATOR AND SHIFTER DECKS
