@@ -32,8 +32,7 @@ block's own discharge times.
 
 Bench model, `signoff sim signoff/lusmac.toml model --corner C --samples 0`, runs
 build/scratch/model-typ, model-slow, model-fast on commit 9c939d5 (cells as on main). View: the
-extracted array, the other blocks
-schematic. Compared vectors: bench/vectors.py MODEL (the four learning patterns at (-6, 4, 4),
+extracted array, the other blocks schematic. Compared vectors: bench/vectors.py MODEL (the four learning patterns at (-6, 4, 4),
 then (11, -7, 9) at 900/400/700 ns and (-14, 8, -5) at 800/600/900 ns).
 
 | figure | typ | slow | fast |
