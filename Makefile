@@ -37,7 +37,7 @@ pytest:
 
 # Every configuration is signed off at once, each into its own log, printed when all have ended.
 # The learn, model and MAC benches (3 corners each) and the zero-weight samples (30) run their
-# ngspice at the lowest priority (bench/parts.py), so those 42 runs are not counted against the
+# ngspice below normal priority (bench/parts.py), so those 42 runs are not counted against the
 # cores: the runs after them in the tool's order, drift's 33 serial cycles first, start at once
 # and keep the cores
 SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 42 )))

@@ -69,6 +69,7 @@ def transistors(folder, header, netlist, vdd, task, weights):
 # MAIN
 
 def main(folder, header, netlist, vdd):
+    parts.niceness = parts.NICENESS["learn"]
     params = characterise.characterise(folder / "characterise", header, netlist, vdd)
     print(f"parameters: {params}")
 

@@ -97,6 +97,7 @@ def agreement_pct(model, transistors):
 
 
 def main():
+    parts.niceness = parts.NICENESS["model"]
     folder = Path(post.environment("SIGNOFF_DIR"))
     header, netlist = post.environment("SIGNOFF_HEADER"), post.environment("SIGNOFF_NETLIST")
     vdd = float(post.environment("SIGNOFF_VDD"))

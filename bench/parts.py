@@ -29,18 +29,23 @@ def assemble(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-# The MAC parts and the zero-weight samples run at the lowest priority: the sign-off counts
-# a MAC bench as one run though it starts two ngspice, and starts its runs in the order of the
-# rows, drift's 33 serial cycles after the 30 samples. At the lowest priority these take only
-# the cores that the other runs leave, so drift can start at once and run at full speed
-NICENESS = 19
+# The command benches' ngspice run below normal priority: the sign-off counts a command as one
+# run though it starts several ngspice, and starts its runs in the order of the rows, drift's 33
+# serial cycles after the 30 samples. Below normal priority these take only the cores that the
+# decks leave, so drift can start at once and run at full speed. Among themselves the longest
+# serial chains go first, so that none is left to run alone at the end: the MAC parts (20 cycles
+# each), then the model and learn decks (7 to 15 cycles after the characterisation), then the
+# zero-weight samples (2.4 cycles each)
+NICENESS = {"mac": 10, "model": 15, "learn": 15, "zero": 19}
+niceness = NICENESS["zero"]
 
 
 def simulate(folder):
+    """ngspice on folder/run.sp at this module's niceness, set by each command bench."""
     ngspice = os.environ.get("LUSMAC_NGSPICE", "ngspice")
     with open(folder / "run.log", "w") as log:
         code = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              preexec_fn=lambda: os.nice(NICENESS)).returncode
+                              preexec_fn=lambda: os.nice(niceness)).returncode
     text = (folder / "run.log").read_text()
     if code:
         raise RuntimeError(f"{folder.name}: ngspice exited with {code}, see {folder / 'run.log'}")
@@ -93,8 +98,10 @@ BENCHES = {"mac": mac, "zero": zero}
 
 
 def main(arguments):
+    global niceness
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         raise ValueError(f"usage: parts.py {{{','.join(BENCHES)}}}, got {arguments!r}")
+    niceness = NICENESS[arguments[0]]
     BENCHES[arguments[0]](Path(post.environment("SIGNOFF_DIR")), post.environment("SIGNOFF_HEADER"),
                           post.environment("SIGNOFF_NETLIST"), float(post.environment("SIGNOFF_VDD")), post.load_vectors())
 

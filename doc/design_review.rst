@@ -30,8 +30,8 @@ Findings
      - a weight set learned on the model lands within the model's error of mid-scale on transistors
      - high
      - logic clock 12.5 ns off the PHI edges, DY 525 / 475 ns, (1,1) first; model within 5 ns
-     - rule-level test at G 24.5 ns, Tmid 500.5 and 499.8 ns; learn bench with both margins
-     - not run: the model and the update logic are not written yet (signoff/pending)
+     - rule-level test at G 24.5 ns, Tmid 500.5 and 499.8 ns (tests/test_rule.py on bench/rule.py); learn bench with both margins
+     - rule copy: offset clock learns AND in 9 and OR in 4 epochs with 24.0 / 24.3 ns margins; aligned clock at Tmid 500.5 ns stops with (1,1) 0.5 ns above mid-scale, at 499.8 ns 0.2 ns below; over 2652 grid cases the offset clock needs at most 12 epochs with at least 7.0 ns. Learn bench (sign-off run of 573313b): AND 9 / 8 / 9 and OR 4 / 3 / 4 epochs, pins margins AND 2.23 / 1.77 / 2.04 and OR 2.33 / 1.83 / 2.21 % FS, model margins AND 2.43 / 1.84 / 1.76 and OR 2.37 / 1.79 / 2.19 % FS; model within 3.1 ns of the transistors on the learning patterns, model_agreement 0.49 / 0.39 / 0.45 % FS
    * - R2 mid-scale charge still ramping at the sampling edge
      - Tmid set from the plan's lag estimate misses mid-scale
      - high
@@ -176,6 +176,19 @@ Findings
      - KLU solver; the MAC parts and the zero-weight samples as commands at the lowest priority, the tool given 33 runs more than cores, both configurations and pytest side by side (notes/neuron.md)
      - .ci/run in a fresh clone
      - 24.2 minutes (1451 s)
+
+   * - D11 a saturated epoch taken as learned
+     - with every weight inverted (tests/faults/decode_ports_swapped.patch) the logic stepped every weight to +15, then moved nothing: AND counted as learned in 15 epochs with each pattern 50 % FS on the wrong side
+     - medium
+     - the learn bench also asks every pattern on its correct side on the model; a quiet epoch without that is reported as saturation, not learned (notes/learn.md)
+     - learn bench under the planted fault
+     - 31 epochs (not learned within 30) at every corner: the fault is caught by learn_and
+   * - D12 CI over 30 minutes again
+     - with the model, learn and flow benches the sign-off run of 573313b took 40.7 minutes on 8 cores (another worker's scratch runs shared the machine for part of it); the MAC parts, cut to two decks a corner, ran last alone
+     - medium
+     - command benches' ngspice at graded priorities, longest serial chains first (bench/parts.py)
+     - .ci/run in a fresh clone
+     - open: see signoff/pending (ci_time)
 
 CI time
 -------

@@ -31,11 +31,11 @@ Transfer: PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns). Ful
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit 0bd93ae (cells, benches and
-configuration unchanged since), in a fresh local clone with an empty HOME on 8 cores: 24.2
-minutes in all, green, `signoff run signoff/lusmac.toml` ending SIGNOFF OPEN (only the rows on
-`signoff/pending` open) and `signoff run signoff/lusmac_array.toml` ending SIGNOFF PASS (ngspice
-45, ihp-sg13g2 0.3.0). The run column names the bench. The view is "extracted array" where the
+The figures below come from the sign-off run of `.ci/run` on commit 573313b, in a fresh local
+clone with an empty HOME on 8 cores: 40.7 minutes in all (over the 30-minute aim, see
+signoff/pending), green, with `signoff run signoff/lusmac.toml` and `signoff run
+signoff/lusmac_array.toml` both ending SIGNOFF PASS (ngspice 45, ihp-sg13g2 0.3.0, Icarus 13).
+The datasheet (doc/datasheet.md) holds the same figures with its plots. The run column names the bench. The view is "extracted array" where the
 synapse array is its extraction from the drawn layout (`make layout`) and the other blocks are
 schematic: signoff uses the extraction in every bench that holds the array. Only the last line
 SIGNOFF PASS signs off. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C, wcs passives;
@@ -45,8 +45,8 @@ fast ff, 1.32 V, 85 C, bcs passives. The crossings of the ranges are in notes/cr
 |---|---|---|---|---|---|
 | function_typ | typ | 0.96 % FS | at most 3 | extracted array | neuron |
 | function | typ / slow / fast | 0.96 / 2.83 / 0.76 % FS | at most 5 | extracted array | neuron |
-| mac_error | typ / slow / fast | 0.77 / 0.75 / 1.35 % FS | at most 3 | extracted array | mac |
-| mac_error_stretch | typ / slow / fast | 0.77 / 0.75 / 1.35 % FS | at most 1.5 | extracted array | mac |
+| mac_error | typ / slow / fast | 0.80 / 1.00 / 1.35 % FS | at most 3 | extracted array | mac |
+| mac_error_stretch | typ / slow / fast | 0.80 / 1.00 / 1.35 % FS | at most 1.5 | extracted array | mac |
 | zero_weight | typ | -3.19 to +3.29 % FS (mean -+ 3 sigma, 30 samples; sigma 1.08) | within 4 | extracted array | zero |
 | drift | fast | 0.0022 % FS | at most 0.5 | extracted array | drift |
 | power | typ | 7.89 uW | at most 8 | extracted array | power |
@@ -55,11 +55,23 @@ fast ff, 1.32 V, 85 C, bcs passives. The crossings of the ranges are in notes/cr
 | vcm_stability | typ / slow / fast | 67.1 / 67.2 / 69.8 deg | at least 60 | extracted array | vcm_loop |
 | dump_stability | typ / slow / fast | 72.0 / 73.7 / 72.3 deg | at least 60 | extracted array | dump_loop |
 | startup | typ / slow / fast | 2 / 2 / 1 cycles | at most 2 | extracted array | startup |
+| model_agreement | typ / slow / fast | 0.49 / 0.39 / 0.45 % FS | at most 3 | model against extracted array | model |
+| learn_and | typ / slow / fast | 9 / 8 / 9 epochs | at most 12 | model with the update logic | learn |
+| learn_or | typ / slow / fast | 4 / 3 / 4 epochs | at most 12 | model with the update logic | learn |
+| pins_and | typ / slow / fast | 2.23 / 1.77 / 2.04 % FS | at least 0.1 | extracted array | learn |
+| pins_or | typ / slow / fast | 2.33 / 1.83 / 2.21 % FS | at least 0.1 | extracted array | learn |
+| logic_bench | typ | 0 failures | 0 | RTL in Icarus | logic |
+| logic_reset | typ | 0 unknown outputs | 0 | RTL in Icarus | reset |
+| flow_slack_slow | typ | 0.307 ns | at least 0 | routed logic, slow Liberty, 5 % derate | flow |
+| flow_slack_fast | typ | 0.100 ns | at least 0 | routed logic, fast Liberty, 5 % derate | flow |
+| flow_routing | typ | 0 violations | 0 | routed logic | flow |
 
-The learning rows, the model agreement and the logic's rows have no bench yet: the real-number
-model, the update logic and its flow are not written (signoff/pending). Planted faults:
-tests/faults/short_compensation.patch (the integrator's compensation capacitor at a tenth of its
-width) is caught by the stability row; tests/faults/dn_track_slot.patch (a slip in the layout
+Planted faults, each caught in that run: tests/faults/short_compensation.patch (the integrator's
+compensation capacitor at a tenth of its width) by the stability row (15.0 to 18.6 deg);
+tests/faults/decode_ports_swapped.patch (the decode's port list with the source lines first, which
+inverts every weight; the characterisation follows it into the model) by learn_and (not learned
+within 30 epochs at any corner); tests/faults/no_saturation_low.patch (a weight stepped down at -16
+wraps to +15) by logic_bench (8 failures); tests/faults/dn_track_slot.patch (a slip in the layout
 script that lands each unit's DN track on its UP strap) is caught by LVS in
 `signoff run signoff/lusmac_array.toml`, which also passes drc and pex on the array. Our own
 rule script (layout/check_rules.py) prints the LU.b tie distance and the wide-line spaces of the

@@ -79,30 +79,30 @@ signoff/lusmac.limits.toml or signoff/lusmac.toml. Only a run that ends in SIGNO
 off.
 
 <!-- figures: written by doc/datasheet.py from a run's spec/values.csv; edit the script, not the table -->
-Figures from the sign-off run of commit 354e4da (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
+Figures from the sign-off run of commit 573313b (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
 
 | row | limit | unit | typ | slow | fast | view | bench |
 |---|---|---|---|---|---|---|---|
-| mac_error | at most 3 | % FS | 0.771 | 0.749 | 1.35 | extracted array | mac |
+| mac_error | at most 3 | % FS | 0.805 | 0.999 | 1.35 | extracted array | mac |
 | zero_weight | -4 to 4 | % FS | -3.19 / +3.29 (3sigma of 30 samples) |  |  | extracted array | zero |
 | drift | at most 0.5 | % FS |  |  | 0.00217 | extracted array | drift |
-| learn_and | at most 12 | epochs | from the sign-off run | from the sign-off run | from the sign-off run | model with the update logic | learn |
-| learn_or | at most 12 | epochs | from the sign-off run | from the sign-off run | from the sign-off run | model with the update logic | learn |
-| pins_and | at least 0.1 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | transistors | learn |
-| pins_or | at least 0.1 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | transistors | learn |
+| learn_and | at most 12 | epochs | 9 | 8 | 9 | model with the update logic | learn |
+| learn_or | at most 12 | epochs | 4 | 3 | 4 | model with the update logic | learn |
+| pins_and | at least 0.1 | % FS | 2.23 | 1.77 | 2.04 | extracted array | learn |
+| pins_or | at least 0.1 | % FS | 2.33 | 1.83 | 2.21 | extracted array | learn |
 | power | at most 8 | uW | 7.89 |  |  | extracted array | power |
-| model_agreement | at most 3 | % FS | from the sign-off run | from the sign-off run | from the sign-off run | model against the extracted array | model |
+| model_agreement | at most 3 | % FS | 0.487 | 0.394 | 0.451 | model against the extracted array | model |
 | function_typ | at most 3 | % FS | 0.963 |  |  | extracted array | neuron |
 | function | at most 5 | % FS | 0.963 | 2.83 | 0.755 | extracted array | neuron |
 | stability | at least 60 | deg | 71.1 | 70.8 | 62.3 | schematic | ota_loop |
 | startup | at most 2 | cycles | 2 | 2 | 1 | extracted array | startup |
-| logic_bench | at most 0 | failures | from the sign-off run |  |  | logic (RTL) | logic |
-| logic_reset | at most 0 | outputs | from the sign-off run |  |  | logic (RTL) | reset |
-| flow_slack_slow | at least 0 | ns | from the sign-off run |  |  | routed logic | flow |
-| flow_slack_fast | at least 0 | ns | from the sign-off run |  |  | routed logic | flow |
-| flow_routing | at most 0 | violations | from the sign-off run |  |  | routed logic | flow |
+| logic_bench | at most 0 | failures | 0 |  |  | logic (RTL) | logic |
+| logic_reset | at most 0 | outputs | 0 |  |  | logic (RTL) | reset |
+| flow_slack_slow | at least 0 | ns | 0.307 |  |  | routed logic | flow |
+| flow_slack_fast | at least 0 | ns | 0.100 |  |  | routed logic | flow |
+| flow_routing | at most 0 | violations | 0 |  |  | routed logic | flow |
 | power_stretch | at most 4 | uW | 7.89 (missed) |  |  | extracted array | power |
-| mac_error_stretch | at most 1.5 | % FS | 0.771 | 0.749 | 1.35 | extracted array | mac |
+| mac_error_stretch | at most 1.5 | % FS | 0.805 | 0.999 | 1.35 | extracted array | mac |
 | vcm_stability | at least 60 | deg | 67.1 | 67.2 | 69.8 | extracted array | vcm_loop |
 | dump_stability | at least 60 | deg | 72.0 | 73.7 | 72.3 | extracted array | dump_loop |
 <!-- end of figures -->
@@ -110,7 +110,7 @@ Figures from the sign-off run of commit 354e4da (spec/values.csv). A blank corne
 ## Transfer and linearity
 
 The plots in this section and the next are written by doc/plots.py from the sign-off run of commit
-354e4da (its run folder build/signoff/lusmac), and name that run in their titles.
+573313b (its run folder build/signoff/lusmac), and name that run in their titles.
 
 ![transfer](transfer.png)
 
@@ -120,15 +120,20 @@ synapses at once, with overloads at both ends), against the nominal line above.
 ![MAC residual](mac_residual.png)
 
 The distance of each MAC point from the best-fit line of PY on code x Tx, which the mac_error row
-takes (bench/measure.py). The largest are those of codes -13 to -15 at Tx 1000 ns (PY 110 to
-190 ns) and of code +15 at Tx 125 ns, at every corner.
+takes (bench/measure.py).
 
-The full linearity record, every code of all three synapses at every corner, comes from the model.
-Its parameter files are written by bench/characterise.py from block simulations at each corner.
+The full linearity record, every code of all three synapses at every corner, is too long for CI and
+comes from the model: doc/linearity.md, written by doc/linearity.py from the parameter files that
+bench/characterise.py measured in the model bench of the same run. The model agrees with the
+transistors within 0.49 / 0.39 / 0.45 % FS at typ / slow / fast (row model_agreement).
 
-| record | source |
-|---|---|
-| charge of every code, synapses 0, 1 and 2, typ / slow / fast | from the sign-off run (the model command's parameter files) |
+| corner | slope, each synapse (ns per code at 1 us) | largest residual from the best-fit line (% FS) | view |
+|---|---|---|---|
+| typ | 24.99 | 0.08 | model |
+| slow | 24.80 | 0.06 | model |
+| fast | 26.01 | 0.58 | model |
+
+Without mismatch the three synapses measure alike to 0.01 nA a code.
 
 ## Mismatch
 
@@ -144,12 +149,39 @@ then applied as pins to the transistors (rows pins_and and pins_or).
 
 | figure | AND | OR | view |
 |---|---|---|---|
-| epochs to learn, typ / slow / fast | from the sign-off run | from the sign-off run | model with the update logic |
-| learned weights W0, W1, W2 | from the sign-off run | from the sign-off run | model with the update logic |
-| margin on the pins, typ / slow / fast | from the sign-off run | from the sign-off run | extracted array |
+| epochs to learn, typ / slow / fast | 9 / 8 / 9 | 4 / 3 / 4 | model with the update logic |
+| learned weights W0, W1, W2, typ / slow / fast | -4 3 2 / -3 3 2 / -4 3 2 | -1 2 2 / 0 2 2 / -1 2 2 | model with the update logic |
+| margin on the model, typ / slow / fast (% FS) | 2.43 / 1.84 / 1.76 | 2.37 / 1.79 / 2.19 | model |
+| margin on the pins, typ / slow / fast (% FS) | 2.23 / 1.77 / 2.04 | 2.33 / 1.83 / 2.21 | extracted array |
 
-The plot of the weights and of each pattern's PY per epoch (learning.png, `python3 doc/plots.py
---plots learn`) is added once the learn bench exists.
+An epoch counts when some weight moved in it; the quiet epoch that ends learning is not counted.
+On the learning patterns the model's PY lies within 3.1 ns of the transistors' (learn bench, same
+run). The rule with a 20 MHz clock 12.5 ns off the PHI edges learned both functions in every
+case of a grid of G 22 to 28 ns, Tmid 480 to 520 ns and PY delays of 1 to 6 ns, with at least 7 ns
+on each side (bench/rule.py, tests/test_rule.py).
+
+![learning](learning.png)
+
+The weights and each pattern's PY per epoch at typ.
+
+## Update logic
+
+rtl/lusmac_learn.sv steps the weights by the one-sided sign-delta rule. It counts the fall of PY
+and of the desired pulse DY from PHI2 rising on both edges of the 20 MHz clock (25 ns steps) and,
+after PHI2 falls, moves each active weight by one code toward its target, saturating at -16 and
++15. DY is 525 ns for target 1 and 475 ns for target 0.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz, edges 12.5 ns off the PHI edges |
+| rst_n | in | asynchronous reset, active low; released through two flip-flops |
+| phi2, px0, px1, px2, py, dy | in | synchronised in two flip-flops on each clock edge |
+| w0, w1, w2 [4:0] | out | the weight registers, to the W pins |
+| moved | out | some weight moved at the last PHI2 fall |
+
+Through the kit's stock OpenROAD flow (flow/, rows flow_*) it is 261 cells with 53 flip-flops on
+a core of 11380 um2, routed with no violation. Its worst slack with a 5 % derate is 0.307 ns at the
+slow corner and 0.100 ns at the fast corner, both hold; setup has 9.6 ns on the 10 ns input bound.
 
 ## Power by block
 
@@ -168,7 +200,7 @@ pulses), averaged over the four cycles after the lead-in, with each block on a s
 | bias input (200 nA at VDD) | 0.24 | 3 % |
 | sum | 7.89 | |
 
-The sum agrees with the power row's figure, 7.89 uW in the sign-off run of commit 354e4da. Each
+The sum agrees with the power row's figure, 7.89 uW in the sign-off run of commit 573313b. Each
 decode takes 0.09 uW. The clock and input drivers are the bench's and are not counted, as in the row.
 
 ## Noise (estimate)
