@@ -188,7 +188,7 @@ Findings
      - medium
      - command benches' ngspice at graded priorities, longest serial chains first (bench/parts.py)
      - .ci/run in a fresh clone
-     - open: see signoff/pending (ci_time)
+     - 37.1 minutes (2228 s) on f88ee7d, green, both configurations SIGNOFF PASS; still over the aim, bound by total CPU: open in signoff/pending (ci_time)
 
 CI time
 -------

@@ -35,7 +35,8 @@ The figures below come from the sign-off run of `.ci/run` on commit 573313b, in 
 clone with an empty HOME on 8 cores: 40.7 minutes in all (over the 30-minute aim, see
 signoff/pending), green, with `signoff run signoff/lusmac.toml` and `signoff run
 signoff/lusmac_array.toml` both ending SIGNOFF PASS (ngspice 45, ihp-sg13g2 0.3.0, Icarus 13).
-The datasheet (doc/datasheet.md) holds the same figures with its plots. The run column names the bench. The view is "extracted array" where the
+The run on the next commit, f88ee7d (priorities and documents only), gave the same figures in 37.1
+minutes. The datasheet (doc/datasheet.md) holds the same figures with its plots. The run column names the bench. The view is "extracted array" where the
 synapse array is its extraction from the drawn layout (`make layout`) and the other blocks are
 schematic: signoff uses the extraction in every bench that holds the array. Only the last line
 SIGNOFF PASS signs off. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C, wcs passives;
