@@ -4,9 +4,9 @@ from pathlib import Path
 
 import characterise
 import logic
+import model
 import parts
 import post
-import stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lusmac_learn.sv"
@@ -58,12 +58,8 @@ def cosimulate(folder, params, task):
 
 def transistors(folder, header, netlist, vdd, task, weights):
     """The four patterns on the learned weights, after a lead-in cycle of the first."""
-    folder.mkdir(parents=True, exist_ok=True)
-    cycles = pin_cycles(weights)
-    deck = stimulus.deck(f"learned {task.upper()} weights {weights} as pins, the four patterns", [cycles[0], *cycles])
-    (folder / "run.sp").write_text(parts.assemble(deck, header, netlist))
-    parts.simulate(folder)
-    return post.read_widths(folder, vdd)[2](range(1, len(cycles) + 1))
+    return model.transistor_widths(folder, header, netlist, vdd, pin_cycles(weights),
+                                   f"learned {task.upper()} weights {weights} as pins, the four patterns")
 
 
 # MAIN
@@ -106,10 +102,10 @@ def main(folder, header, netlist, vdd):
     for task in TASKS:
         patterns = results[task]["patterns"]
         targets = [patterns[pattern][1] for pattern in logic.ORDER]
-        model_widths = [patterns[pattern][0] for pattern in logic.ORDER]
+        on_model = [patterns[pattern][0] for pattern in logic.ORDER]
         for index, (a, b) in enumerate(logic.ORDER):
             transistor = f", transistors {widths[task][index]:.1f} ns" if task in widths else ""
-            print(f"{task.upper()} pattern ({a},{b}) target {targets[index]}: model {model_widths[index]:.1f} ns{transistor}")
+            print(f"{task.upper()} pattern ({a},{b}) target {targets[index]}: model {on_model[index]:.1f} ns{transistor}")
         post.figure(f"model_{task}_margin_pct", results[task]["model_margin_pct"])
         if task in widths:
             post.figure(f"{task}_margin_pct", margin_pct(widths[task], targets))
