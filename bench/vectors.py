@@ -16,6 +16,17 @@ NEURON = [
     ((12, -10, 3), (300, 800, 900)),        # -1.7
     ((-5, 9, 11), (200, 700, 500)),         # +10.8
     ((15, 15, 15), (1000, 1000, 1000)),     # +45, clips at full scale
+    # near the bottom of the range: VC crosses VREF late in PHI1, when the mid-scale sink alone
+    # brings VINT back after the negative pulses
+    ((-6, -6, -8), (1000, 1000, 850)),      # -18.8, nominal 30 ns
+    ((-6, -6, -8), (1000, 1000, 800)),      # -18.4, 40 ns
+    ((-6, -6, -8), (1000, 1000, 750)),      # -18.0, 50 ns
+    ((-6, -6, -8), (1000, 1000, 700)),      # -17.6, 60 ns
+    ((-6, -6, -8), (1000, 1000, 650)),      # -17.2, 70 ns
+    ((-6, -6, -8), (1000, 1000, 600)),      # -16.8, 80 ns
+    # near the top
+    ((12, 9, -2), (1000, 1000, 900)),       # +19.2, 980 ns
+    ((15, 4, 1), (1000, 950, 1000)),        # +19.8, 995 ns
 ]
 NEURON_RECOVERY = (4, 6)  # measured cycles compared for recovery from the negative overload
 
