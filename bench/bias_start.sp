@@ -28,7 +28,7 @@ xarray sum dump lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo vbn ibias vbp vbpc vdd 0 lusmac_array
 
 * INTEGRATOR, SHIFTER, CONVERTER
-xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
+xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
 xvpc vs vref phi1 phi2 py vbn ibias vbp vbpc vdd 0 lusmac_vpc
 cpy py 0 20f

@@ -184,7 +184,7 @@ def integrator_deck(header, netlist):
              f"bsum sum_s vcm v = {-SWING_INPUT} * ({k} == 0) + {SWING_INPUT} * ({k} == 1)", "rsum sum_s sum 500", "",
              "* CLOCKS, STATIC: RESET OPEN", f"bphi1 phi1_s 0 v = {{vdd}} * ({k} == 2)", "rphi1 phi1_s phi1 500",
              *held("phi2", "phi2", 0), ""]
-    body += ["* BLOCKS", "xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator",
+    body += ["* BLOCKS", "xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator",
              "xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter", "xcsum sum 0 cparasitic c=20f",
              "xcvint vint 0 cparasitic c=10f", "xcvs vs 0 cparasitic c=15f", "xcvref vref 0 cparasitic c=15f", ""]
     control = ["dc vindex 0 2 1", "let swing = v(vint) - v(vcm)", "let sunk = -i(bsum)", "wrdata integrator.dat swing sunk"]
@@ -288,7 +288,7 @@ def ramp_deck(header, netlist):
     body = supply_and_bias()
     body += ["* CLOCKS", f"vphi1 phi1_s 0 {clock(RAMP_PHI1, False)}", "rphi1 phi1_s phi1 500",
              f"vphi2 phi2_s 0 {clock([RAMP_PHI2], True)}", "rphi2 phi2_s phi2 500", ""]
-    body += ["* BLOCKS", "xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator",
+    body += ["* BLOCKS", "xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator",
              "xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter",
              "xcsum sum 0 cparasitic c=20f", "xcdump dump 0 cparasitic c=20f", "xcvint vint 0 cparasitic c=10f",
              "xcvs vs 0 cparasitic c=15f", "xcvref vref 0 cparasitic c=15f", "xcvcm vcm 0 cparasitic c=30f", ""]

@@ -37,7 +37,7 @@ xarray sum dump lo up up up up dn dn dn dn dn lo up up up up dn dn dn dn dn
 
 * INTEGRATOR AND SHIFTER
 * the converter is left out: it loads neither VCM nor DUMP, only VS and VREF
-xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
+xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
 
 * WIRE LOADS BETWEEN BLOCKS, AS IN THE NEURON

@@ -200,4 +200,9 @@ def phase_margin_deg(frequency, loop_gain):
     log_f = np.log(frequency)
     crossing = float(np.exp(log_f[high] + fraction * (log_f[low] - log_f[high])))
     phase_at = phase[high] + fraction * (phase[low] - phase[high])
+    # a phase above 0 at the crossing, a margin above 180 deg, comes from a T with a pole in the
+    # right half-plane, whose plain margin says nothing: a break that some feedback path misses
+    if phase_at > 0:
+        raise ValueError(f"loop phase {phase_at:.0f} deg at the crossing, above 0: T has a right-half-plane "
+                         "pole (a feedback path that misses the break?), so the margin is not defined")
     return float(180 + phase_at), crossing

@@ -40,12 +40,12 @@ xarray sum dump
 + s1_up4 s1_up3 s1_up2 s1_up1 s1_up0 s1_dn4 s1_dn3 s1_dn2 s1_dn1 s1_dn0
 + s2_up4 s2_up3 s2_up2 s2_up1 s2_up0 s2_dn4 s2_dn3 s2_dn2 s2_dn1 s2_dn0
 + vbn ibias vbp vbpc vdd 0 lusmac_array
-* vinj sits in series with the OTA's non-inverting input, as in bench/ota_loop.sp; it carries
+* vinj sits in series with the OTA's non-inverting input; it carries
 * no DC and is the input that the integrator's noise is referred to
 vinj vcmx vcm dc 0 ac 1
 * a current into VCM, for the transfers from VCM to the sampled node and to VREF
 iinj 0 vcm dc 0 ac 0
-xint sum vint vcmx vcm dump phi1i phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
+xint sum vint vint vcmx vcm dump phi1i phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
 xvpc vs vref phi1v phi2 py vbn ibias vbp vbpc vdd 0 lusmac_vpc
 cpy py 0 20f

@@ -76,7 +76,7 @@ xarray sum dump
 + s1_up4 s1_up3 s1_up2 s1_up1 s1_up0 s1_dn4 s1_dn3 s1_dn2 s1_dn1 s1_dn0
 + s2_up4 s2_up3 s2_up2 s2_up1 s2_up0 s2_dn4 s2_dn3 s2_dn2 s2_dn1 s2_dn0
 + vbn ibias vbp vbpc vdd_array 0 lusmac_array
-xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd_int 0 lusmac_integrator
+xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd_int 0 lusmac_integrator
 xshift vint vcm vs vref vbp vbpc vdd_shift 0 lusmac_shifter
 xvpc vs vref phi1 phi2 py vbn ibias vbp vbpc vdd_vpc 0 lusmac_vpc
 cpy py 0 20f

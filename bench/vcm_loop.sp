@@ -26,7 +26,7 @@ vlo lo_s 0 0
 rlo lo_s lo 500
 xarray sum dump lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo vbn ibias vbp vbpc vdd 0 lusmac_array
-xint sum vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
+xint sum vint vint vcm vcm dump phi1 phi2 vbn ibias vbp vbpc vdd 0 lusmac_integrator
 xshift vint vcm vs vref vbp vbpc vdd 0 lusmac_shifter
 xcsum sum 0 cparasitic c=20f
 xcdump dump 0 cparasitic c=20f

@@ -1,6 +1,9 @@
-.subckt lusmac_integrator SUM VINT VCM VCMC DUMP PHI1 PHI2 VBN VBNC VBP VBPC VDD VSS
-* VCMC is the return of the compensation capacitor; the neuron ties it to VCM. A port of
-* its own so that the loop bench can open the loop at the input gate alone
+.subckt lusmac_integrator SUM VINT VO VCM VCMC DUMP PHI1 PHI2 VBN VBNC VBP VBPC VDD VSS
+* VO is the OTA's output, the drains of its output sink and source; the neuron ties it to
+* VINT. Every feedback path runs through it, the one through the inverting input and the
+* one through the compensation capacitor, VCM and the non-inverting input, so the loop
+* bench breaks the loop there. VCMC is the return of the compensation capacitor; the
+* neuron ties it to VCM
 * OTA TAIL
 * no cascode, the tail sits at VCM + Vsg (0.81 V at ss, 1.08 V), above the VBP-0.1 V
 * limit of a cascoded P source. w1 l1 devices: 23 um2 of VBP gate against 256 um2 in
@@ -24,7 +27,7 @@ XN2B n2s n2 VSS VSS sg13_lv_nmos w=1u l=9u
 
 * N OUTPUT SINK
 * 2 x n2, so Gm = 2 gm of one input device
-XN3T VINT VCN n3s VSS sg13_lv_nmos w=12u l=2u m=2
+XN3T VO VCN n3s VSS sg13_lv_nmos w=12u l=2u m=2
 XN3B n3s n2 VSS VSS sg13_lv_nmos w=1u l=9u m=2
 
 * N CROSS COPY
@@ -36,7 +39,7 @@ XN4B n4s n1 VSS VSS sg13_lv_nmos w=1u l=9u
 * source still sources at VINT 0.85 V at ss, 1.08 V (overload)
 XP1T pd pd p1s VDD sg13_lv_pmos w=2u l=0.5u
 XP1B p1s pd VDD VDD sg13_lv_pmos w=0.5u l=4u
-XP2T VINT pd p2s VDD sg13_lv_pmos w=2u l=0.5u m=2
+XP2T VO pd p2s VDD sg13_lv_pmos w=2u l=0.5u m=2
 XP2B p2s pd VDD VDD sg13_lv_pmos w=0.5u l=4u m=2
 
 * CASCODE BIAS

@@ -16,7 +16,7 @@ XARRAY SUM DUMP
 + VBN IBIAS VBP VBPC VDD VSS lusmac_array
 
 * INTEGRATOR, SHIFTER, CONVERTER
-XINT SUM VINT VCM VCM DUMP PHI1 PHI2 VBN IBIAS VBP VBPC VDD VSS lusmac_integrator
+XINT SUM VINT VINT VCM VCM DUMP PHI1 PHI2 VBN IBIAS VBP VBPC VDD VSS lusmac_integrator
 XSHIFT VINT VCM VS VREF VBP VBPC VDD VSS lusmac_shifter
 XVPC VS VREF PHI1 PHI2 PY VBN IBIAS VBP VBPC VDD VSS lusmac_vpc
 

@@ -173,6 +173,17 @@ def test_phase_margin_matches_formula(pole_hz, about):
         measure.phase_margin_deg(f, -poles(f, 1000, *pole_hz))  # positive feedback, or a reversed break
 
 
+def test_phase_margin_rejects_a_right_half_plane_pole():
+    # T = 1000 / ((1 - s/p1) (1 + s/p2)): the phase rises from 0 and leads at the crossing
+    f = np.logspace(0, 9, 2000)
+    gain = 1000 / ((1 - 1j * f / 1e3) * (1 + 1j * f / 1e6))
+    with pytest.raises(ValueError, match="right-half-plane"):
+        measure.phase_margin_deg(f, gain)
+    # the same poles in the left half-plane: 52 deg at the same crossing
+    margin, crossing = measure.phase_margin_deg(f, poles(f, 1000, 1e3, 1e6))
+    assert margin == pytest.approx(52, abs=1) and crossing == pytest.approx(7.86e5, rel=0.01)
+
+
 def test_read_loop(tmp_path):
     f = np.logspace(3, 7, 50)
     gain = poles(f, 1000, 1e3, 1e6)
