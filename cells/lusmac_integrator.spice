@@ -55,12 +55,17 @@ XNRB nrs VCN VSS VSS sg13_lv_nmos w=0.5u l=12u
 XCI VINT SUM cap_cmim w=25.8u l=25.8u
 
 * COMPENSATION
-* 2.4 pF on SUM sets the reset-mode loop to 1.25 MHz, a third of the n2 mirror pole.
+* 2.4 pF on SUM sets the loop's crossing near 1.2 MHz, a third of the n2 mirror pole.
 * On VINT the same cap tripled the ramp lag and had to be slewed down at every reset
 * (0.95 us from 0.8 V); on SUM it shares Cint's charge at reset and sees only the lag.
 * Returned to VCM, not VSS: SUM follows VCM, so a VCM move between reset and sampling
-* no longer draws 2.4 pF of charge through Cint (it made 3.7 mV of VINT per mV of VCM)
-XCC SUM VCMC cap_cmim w=40u l=40u
+* no longer draws 2.4 pF of charge through Cint (it made 3.7 mV of VINT per mV of VCM).
+* But VCM has only its buffer and 2 pF, so near the crossing it follows SUM by about half
+* through XCC, and the non-inverting input closes a second path round the loop. XRZ puts
+* a zero at 2.7 MHz, which gives back more phase than that path takes; above it the loop
+* gain levels at Gm times 25 kohm, under 0.75, until the mirror poles take it down
+XCC SUM ccz cap_cmim w=40u l=40u
+XRZ ccz VCMC VSS rppd w=0.5u l=48.1u                    ; 25 kohm
 
 * RESET
 * minimum switch: its channel charge is about 0.2 fC, 0.1 mV on Cint, so no dummy
