@@ -85,7 +85,8 @@ let loop_deg = 180/pi*cph(loop)
 wrdata loop.dat loop
 
 * LOW-FREQUENCY CHECK, AT 10 HZ
-* large, real and positive below the dominant pole (near 1 kHz), or the OTA is out of its linear range or the break reversed
+* large, real and positive below the dominant pole (near 1 kHz), or the OTA is out of its
+* linear range or the break is reversed
 if loop_mag[0] < 10
   echo "ota_loop: loop gain at 10 Hz below 10, OTA not in its linear range"
   quit 1

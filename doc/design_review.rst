@@ -189,6 +189,12 @@ Findings
      - command benches' ngspice at graded priorities, longest serial chains first (bench/parts.py)
      - .ci/run in a fresh clone
      - 37.1 minutes (2228 s) on f88ee7d, green, both configurations SIGNOFF PASS; still over the aim, bound by total CPU: open in signoff/pending (ci_time)
+   * - D13 the OTA loop bench read the forward gain
+     - at the OTA's output 59.9 / 60.9 / 56.4 deg
+     - high
+     - break at VO by double injection; 25 kohm zero with the compensation capacitor
+     - bench/ota_loop.sp, signoff sim on 7ad5856
+     - 77.5 / 82.4 / 70.6 deg
 
 CI time
 -------

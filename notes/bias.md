@@ -82,12 +82,16 @@ bias_start.sp as kept (no dummy) VBN 1.8 / 2.3 / 2.4 %, VCM 1.4 / 6.9 / 5.8 mV: 
 
 | loop | typ | slow | fast | deck |
 |---|---|---|---|---|
-| VCM buffer, PM (deg) | 66.8 | 66.0 | 74.4 | bench/vcm_loop.sp |
-| VCM buffer, crossing (kHz) | 349 | 349 | 300 | bench/vcm_loop.sp |
-| VCM buffer, gain at 1 kHz (dB) | 22.3 | 22.3 | 17.3 | bench/vcm_loop.sp |
-| DUMP anchor, PM, worst state (deg) | 67.0 | 64.7 | 71.5 | bench/dump_loop.sp |
-| DUMP anchor, crossing (kHz) | 467 | 519 | 380 | bench/dump_loop.sp |
-| DUMP anchor, gain at 1 kHz, lowest | 4.8 | 4.8 | 3.3 | bench/dump_loop.sp |
+| VCM buffer, PM (deg) | 70.2 | 70.5 | 72.8 | bench/vcm_loop.sp |
+| VCM buffer, crossing (kHz) | 1590 | 1600 | 1300 | bench/vcm_loop.sp |
+| VCM buffer, gain at 1 kHz (dB) | 34.6 | 34.9 | 30.5 | bench/vcm_loop.sp |
+| DUMP anchor, PM, worst state (all-sink) (deg) | 72.0 | 73.7 | 72.3 | bench/dump_loop.sp |
+| DUMP anchor, crossing (kHz) | 2570 | 2420 | 2400 | bench/dump_loop.sp |
+| DUMP anchor, gain at 1 kHz, lowest (all-source) | 26.6 | 27.2 | 18.5 | bench/dump_loop.sp |
+
+Signoff sim, extracted array, on commit 7ad5856 (runs /tmp/lusmac/integ/runs/fix, not kept). The
+OTA's compensation branch loads VCM, and its 25 kohm zero resistor (notes/integrator.md) moved the
+VCM buffer's margin from 67.1 / 67.2 / 69.8 deg; the DUMP anchor's did not move.
 
 Both decks inject a current at the high node, then at the output, and take the loop gain of the
 two-node reduction, T = -Z12 Z21 / (Z11 Z22); this keeps each side's load and counts the
@@ -147,7 +151,8 @@ design without memory gives the same width. It also reads VCM and DUMP inside ea
   which the widths no longer see.
 
 Loop margins with the extracted array after the change (signoff sim, deg, typ / slow / fast):
-OTA 71.1 / 70.7 / 62.3, VCM buffer 67.1 / 67.2 / 69.8, DUMP anchor 60.7 / 62.7 / 66.5. The tree
+OTA 71.1 / 70.7 / 62.3 (by the first ota_loop.sp, which read the forward gain:
+notes/integrator.md), VCM buffer 67.1 / 67.2 / 69.8, DUMP anchor 60.7 / 62.7 / 66.5. The tree
 before it gave 59.9 deg for the DUMP anchor at slow on the extracted array (62.7 on the schematic
 array). bench/power.sp at typ, extracted array: 7.81 uW (7.57 with the schematic array).
 

@@ -34,8 +34,8 @@ Figures, one column a crossing:
 |---|---|---|---|---|---|---|
 | array | 0.0546 / 6.24 | 0.0426 / 6.26 | 0.425 / 6.82 | 0.038 / 6.26 | 0.0232 / 6.22 | 0.615 / 6.88 |
 | shifter_op | 0.997 / 0.425 / 0.176 | 0.997 / 0.269 / 0.0357 | 0.997 / 0.369 / 0.12 | 0.997 / 0.287 / 0.0437 | 0.996 / 0.185 / 0.00293 | 0.998 / 0.608 / 0.359 |
-| ota_loop | 70.9 | 69.7 | 62.9 | 74.3 | 65.7 | 60.7 |
-| vcm_loop | 67.1 | 68.6 | 69.6 | 66.7 | 63.9 | 85.2 |
+| ota_loop | 83.1 | 79.8 | 70.4 | 73.2 | 73.3 | 80.0 |
+| vcm_loop | 70.4 | 71.6 | 72.6 | 69.5 | 67.2 | 87.2 |
 | dump_loop | 75.4 / 73.3 / 76.0 | 76.3 / 74.2 / 77.3 | 74.9 / 72.1 / 77.1 | 74.3 / 68.9 / 77.5 | 73.5 / 71.2 / 74.3 | 79.7 / 75.4 / 94.7 |
 | vpc_slope | 0.229 / 19.2 / 94.5 / 94.2 | 0.227 / 18.8 / 84.1 / 83.8 | 0.289 / 20.7 / 51.4 / 51.2 | 0.273 / 19.9 / 75.2 / 74.8 | 0.273 / 18.2 / 89.5 / 89.2 | 0.244 / 21.4 / 54.2 / 54 |
 | bias_start | 0.48 / 0.42 / 0.21 / 0.92 / 1.42 / 0.37 / 0.20 | 0.26 / 0.44 / 1.68 / 0.30 / 1.75 / 0.52 / 0.89 | 0.05 / 0.15 / 0.85 / 0.05 / 0.81 / 0.19 / 0.35 | 0.19 / 0.10 / 0.31 / 0.39 / 0.86 / 0.02 / 0.22 | 0.51 / 0.45 / 0.33 / 0.95 / 0.85 / 0.38 / 0.02 | 0.11 / 0.23 / 1.16 / 0.14 / 1.28 / 0.30 / 0.57 |
@@ -43,7 +43,10 @@ Figures, one column a crossing:
 | neuron | 2.50 / 9.64 / 15.11 | 1.46 / 4.57 / 7.24 | 1.29 / 1.41 / 4.27 | 0.85 / 0.00 / 8.12 | 0.62 / 4.98 / 12.50 | 3.65 / 1.42 / 6.22 |
 
 The vpc_slope row is from a second run of that bench alone, after its input was referred to VCM
-(below); the dump_loop row is from the cells with the DUMP anchor's repaired zero (below).
+(below); the dump_loop row is from the cells with the DUMP anchor's repaired zero (below). The
+ota_loop and vcm_loop rows are from runs of those benches alone on commit 7ad5856 (ota_loop.sp
+broken at the OTA's output, 25 kohm zero with the OTA's compensation capacitor: notes/integrator.md;
+runs /tmp/lusmac/integ/runs/xall, not kept).
 
 ## What the crossings showed
 
@@ -71,7 +74,9 @@ The vpc_slope row is from a second run of that bench alone, after its input was 
   misses the aim there too: VG 1.24 / 1.63 / 0.79 %, VBPC 0.59 / 0.35 / 0.53 %, VBPG 0.41 /
   0.38 / 0.22 %, VCM 4.0 / 5.6 / 2.6 mV and DUMP 6.3 / 9.5 / 4.3 mV (typ / slow / fast). Not
   mended in this cut; listed in signoff/pending as bias_settling.
-- **OTA loop at 60.7 deg at ff_wcs**, 0.7 deg above the stability row's limit (fast 62.3).
+- **OTA loop at 60.7 deg at ff_wcs** by the first ota_loop.sp, which read the OTA's forward gain;
+  at the OTA's output the cells of 8784847 gave 61.6 at ff_wcs and 56.6 at ss_bcs (mended:
+  notes/integrator.md); now 70.4 deg at the least (ff_low_hot).
 - **Whole neuron within the function row everywhere**: at most 3.65 % FS (ff_wcs, limit 5 at the
   sign-off corners). Recovery after the negative overload is up to 9.6 ns (ss_high_cold), the
   lead-in cycle up to 15.1 ns off its repeat (ss_high_cold), both inside the error above.

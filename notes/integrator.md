@@ -1,6 +1,7 @@
 # Integrator
 
-Figures are from the schematic, ngspice 45; no mismatch unless a sample count is given.
+Figures are from the schematic, ngspice 45, with the synapse array extracted where a section says
+so; no mismatch unless a sample count is given.
 "Scratch" decks were run from a run folder and are not kept.
 
 ## Design failures
@@ -27,6 +28,30 @@ Figures are from the schematic, ngspice 45; no mismatch unless a sample count is
   quarter stack of four bottoms under four cascodes in series: 392 um2 at the unit's density,
   52 bottom instances. 30 samples (scratch mid_sigma.sp, gate lines from bench sources): 73.3 nA,
   sigma 0.40 nA = 0.54 %.
+- **The loop bench measured the forward gain.** The first bench opened the loop in series with
+  the non-inverting gate, with 150 fF on SUM in place of the array, and took T = v(sum) /
+  (v(vcmx) - v(sum)): the OTA's forward gain. The VCM movement that XCC causes landed in the
+  denominator as input instead of in the loop, and the bench read 71.1 / 70.8 / 62.3 deg (typ /
+  slow / fast) for a loop with less. Fix: the present bench (Loop, below).
+- **A break at the inverting input's gate misses a path.** Double injection at XPA's gate, with
+  the whole neuron, read 44.2 / 35.3 / 39.5 deg. The path SUM - XCC - VCM - XPB does not cross
+  that gate, so it closes inside the circuit the break leaves; at slow its loop gain is above one,
+  T has a pole in the right half-plane (its phase rises from 0 through +90 deg above 100 Hz), and
+  a margin read there means nothing. measure.phase_margin_deg printed 395 deg for it and the row
+  took that as met; it now refuses a phase above 0 at the crossing. A scratch impulse of 2 pC into
+  VO at typ and fast, with a matrix pencil fit of VINT over 5.6 us, gives the dominant closed-loop
+  pair at 1.73 MHz, damping 0.59, and 1.57 MHz, 0.58: 58 to 59 deg for a two-pole loop, against
+  59.9 and 56.4 deg at the OTA's output and 44.2 and 39.5 at the gate. Fix: the break at VO.
+- **Under 60 deg with the second path through VCM.** At VO the tree before XRZ read 59.9 / 60.9 /
+  56.4 deg (ff_wcs 61.6, ss_bcs 56.6; integrating 60.8 / 62.1 / 57.8). With XCC's return held for
+  AC (scratch: 1 MH from VCM and 1 F to ground, not a circuit) 64.8 / 65.5 / 61.8 deg: the path
+  took about 5 deg, less than VCM / SUM suggests because XCC's load on SUM falls as VCM follows,
+  and the OTA alone kept only 61.8 deg at fast. Attempts on scratch copies (ota_loop, typ / slow /
+  fast): 6 pF on VCM in place of 2 pF, 64.2 / 65.2 / 61.7 deg (VCM / SUM 0.30, vcm_loop 72.9 /
+  73.3 / 71.2 at 0.7 MHz; 2700 um2 more, and three times the charge of VCM's capacitor at start-up
+  for a buffer that sources 200 nA); a resistor in series with XCC, 10 kohm 67.6 / 70.5 / 62.5, 15
+  kohm 71.1 / 74.8 / 65.3, 22 kohm 75.6 / 80.3 / 69.0, 33 kohm 81.8 / 86.9 / 74.3 deg, gain margin
+  23.8 down to 16.5 dB. Fix: XRZ, 25 kohm, zero at 2.7 MHz, no current added; figures under Loop.
 
 ## Mid-scale ratio to the unit: not flat
 
@@ -59,22 +84,85 @@ Setting Nmid: whole units by adding or removing a group XNMnn (a cascode and fou
 positions), quarters by adding or removing a quarter stack XNQn (0 to 3). Each group is 0.958 of
 a unit at typ, each quarter stack 0.240.
 
-## Compensation capacitor returned to VCM
+## Compensation
 
-XCC (2.4 pF) went from SUM to VSS. SUM follows VCM, so any move of VCM between the end of reset
-and the sample charged XCC through Cint: VINT - VCM moved by (1 + 2.4 / 1) times the VCM move,
-3.7 mV per mV with the array's own capacitance, about 15 ns of PY per mV. The VCM buffer's
-ripple and its start-up tail (notes/bias.md) came into PY that way. XCC now returns to VCM on a
-port of its own (VCMC), so that ota_loop.sp can still open the loop at the input gate alone;
-the neuron ties VCMC to VCM. Loop margins after the change, extracted array: 71.1 / 70.7 / 62.3
-deg (typ / slow / fast).
+XCC (2.4 pF) runs from SUM through XRZ (25 kohm rppd, 24.6 kohm at typ) to VCMC, which the neuron
+ties to VCM.
+
+- **Returned to VCM, not VSS.** SUM follows VCM, so with XCC on VSS any move of VCM between the
+  end of reset and the sample charged XCC through Cint: VINT - VCM moved by (1 + 2.4 / 1) times
+  the VCM move, 3.7 mV per mV with the array's own capacitance, about 15 ns of PY per mV. The VCM
+  buffer's ripple and its start-up tail (notes/bias.md) came into PY that way. On VCM, XCC's
+  charge does not change when VCM moves (doc/design_review.rst D4).
+- **XRZ.** VCM is held only by its buffer and 2 pF, so near the OTA's crossing it follows SUM
+  through XCC (VCM / SUM 0.52 at 41 deg at 1.2 MHz, fast, before XRZ), and as VCM is the
+  non-inverting input that closes a second path round the loop. XRZ puts a zero at 2.7 MHz. XRZ
+  XCC is 60 ns, so the return is still VCM at the cycle's time scale.
+
+## Loop
+
+bench/ota_loop.sp wires every leaf cell as lusmac_neuron does, at its DC state with the reset
+closed (PHI2 high, PHI1 low), zero codes and every pin through 500 ohm, and breaks the loop at
+the OTA's output VO, a port that the neuron ties to VINT: every feedback path crosses it, the
+one through the inverting input and the one through XCC, VCM and the non-inverting input. T is
+the return ratio by Middlebrook's double injection (a voltage and a current run).
+tests/test_ota_loop.py runs the bench's own control block on a two-stage loop with a second path
+through VCM against its nodal return ratio (within 1e-6), and checks the deck's wiring against
+lusmac_neuron.
+
+Signoff sim, extracted array, commit 7ad5856 (runs /tmp/lusmac/integ/runs/fix, not kept):
+
+| figure | typ | slow | fast | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| phase margin, reset closed (deg) | 77.5 | 82.4 | 70.6 | 80.0 | 73.3 |
+| crossing (MHz) | 1.25 | 1.35 | 1.17 | 1.01 | 1.49 |
+| loop gain at 10 Hz (dB) | 62.7 | 65.6 | 55.1 | | |
+| integrating, VINT at SUM (deg) | 77.0 | 82.1 | 70.6 | | |
+| integrating, VINT 0.4 V above SUM (deg) | 77.0 | 83.0 | 70.1 | | |
+
+The integrating rows are scratch copies of ota_loop.sp with PHI2 low, PHI1 high and VINT held
+above SUM for DC only (a 1e13 H inductor and a source across Cint), swept from 1 kHz, on a copy
+with the same XRZ (runs /tmp/lusmac/integ/runs/rz25). Gain margin with the reset closed: 20 to 22
+dB with 22 kohm (scratch). The planted fault tests/faults/short_compensation.patch (XCC at a
+tenth of its width) reads 28.8 / 29.7 / 26.3 deg on a patched copy of the tree.
+
+## The transfer with XRZ
+
+XRZ adds no DC current and keeps XCC's return on VCM. Whole-neuron runs, signoff sim, extracted
+array, 7ad5856 against 8784847 (the same cells without XRZ), runs /tmp/lusmac/integ/runs/na and
+nb, not kept:
+
+| figure | typ before | typ after | slow before | slow after |
+|---|---|---|---|---|
+| neuron, zero weights, cycle 2 (ns) | 501.7 | 501.1 | 482.8 | 481.5 |
+| neuron, zero weights, cycle 5 (ns) | 503.2 | 502.7 | 485.7 | 484.5 |
+| neuron, err_pct (% FS) | 6 | 5 | 6 | 5 |
+| neuron, recovery_ns | 2.1 | 4.2 | 8.9 | 8.8 |
+| neuron, lead_in_ns | 9.9 | 9.9 | 13.2 | 13.3 |
+
+The cycles of 100 ns nominal and more move by -2.5 to +0.2 ns. err_pct comes from the cycles of
+30 to 50 ns nominal, which read 0 ns before and after; the 60 ns cycle read 0 before and 54.0 /
+26.9 ns after (typ / slow), the 70 ns cycle 62.4 / 41.8 before and 62.5 / 37.8 after, the 80 ns
+cycle 70.4 / 49.7 before and 75.1 / 58.4 after. Those near-bottom cycles miss for a fault of the
+converter, mended elsewhere, and were not chased here.
+
+Zero-weight samples 1 to 5 at typ (`signoff sim signoff/lusmac.toml zero --corner typ --samples
+5`): 513.6, 498.0, 494.1, 495.2, 495.8 ns after; 515.1, 496.2, 501.3, 494.4, 489.2 ns before. The
+two sets do not share their draws: XRZ's three mismatch draws come before those of every later
+device, and the follower's and comparator's shares of the width, which XRZ cannot touch, moved
+by about 8 ns at the most. Against a copy of the tree before XRZ with an rppd of the same size shorted on VCMC,
+so that every device draws as in the tree after: 513.9, 498.4, 494.7, 496.0, 496.4 ns, so XRZ
+moves the zero-weight width by -0.3 to -0.8 ns (runs /tmp/lusmac/integ/zero_before,
+zero_before_dummy, zero_after, not kept).
+
+Power (bench/power.sp, typ): 7.90 uW. Drift (bench/drift.sp, fast): 0.0067 % FS, widths 637.3
+to 637.4 ns over cycles 3 to 32. Start-up (bench/startup.sp, slow): 2 cycles. Runs
+/tmp/lusmac/integ/runs/power_typ, drift_fast, startup_slow, not kept.
 
 ## Measured
 
 | figure | typ | slow | fast | deck |
 |---|---|---|---|---|
-| pm_deg | 65.1 | 66.2 | 61.8 | bench/ota_loop.sp |
-| ugf_hz | 1.28 M | 1.32 M | 1.27 M | bench/ota_loop.sp |
 | Gm (uS), VINT at 0.42 V | 23.7 | 26.5 | 21.7 | scratch ota_dc.sp |
 | tail (nA) | 832 | 863 | 894 | scratch ota_dc.sp |
 | VCN replica (nA) | 221 | | | scratch legs.sp |
@@ -96,4 +184,3 @@ mirror 0.35 mV; larger mirrors lower the n2 pole below the loop's 1.3 MHz crossi
 
 - The mid-scale ratio over corners (above).
 - OTA offset 1.38 mV against 1.2 mV.
-- PM at fast is 61.8 deg.
