@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
-DECKS := bench/neuron.sp bench/zero.sp bench/drift.sp bench/power.sp bench/startup.sp
+DECKS := bench/neuron.sp bench/ends.sp bench/zero.sp bench/drift.sp bench/power.sp bench/startup.sp
 
 .PHONY: all decks neuron model learn flow pytest signoff test crossings clean
 
@@ -88,7 +88,7 @@ coupling: layout
 
 # the block benches at the crossings of the specification's ranges, outside CI (notes/crossings.md)
 CROSSING_CORNERS := ss_high_cold ss_low_hot ff_low_hot ff_low_cold ss_bcs ff_wcs
-CROSSING_BENCHES := array vpc_slope shifter_op ota_loop vcm_loop dump_loop bias_start neuron
+CROSSING_BENCHES := array vpc_slope shifter_op ota_loop vcm_loop dump_loop bias_start neuron ends
 JOBS ?= 4
 
 .PHONY: crossings

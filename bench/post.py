@@ -67,8 +67,10 @@ def figure(name, value):
 
 # BENCHES
 
-def neuron(widths_of, vectors, run=None):
-    table = [check_cycle(entry, position) for position, entry in enumerate(vectors.NEURON)]
+def transfer(widths_of, entries):
+    """Each cycle's width beside the nominal transfer, cycle 1 on; prints err_pct and returns
+    the table and the widths."""
+    table = [check_cycle(entry, position) for position, entry in enumerate(entries)]
     cycles = range(1, len(table) + 1)
     widths = widths_of(cycles)
     nominal = []
@@ -78,6 +80,11 @@ def neuron(widths_of, vectors, run=None):
         print(f"cycle {cycle}: codes {tuple(codes)} tx {tuple(widths_ns)} ns, "
               f"width {width:.1f} ns, nominal {nominal[-1]:.1f} ns")
     figure("err_pct", measure.worst_error_pct(widths, nominal))
+    return table, widths
+
+
+def neuron(widths_of, vectors, run=None):
+    table, widths = transfer(widths_of, vectors.NEURON)
 
     # recovery from the negative overload, and the lead-in against the same vector after it
     after_overload, after_mid = vectors.NEURON_RECOVERY
@@ -88,6 +95,10 @@ def neuron(widths_of, vectors, run=None):
         raise ValueError("NEURON_LEAD_IN differs from the first measured cycle")
     (lead_in,) = widths_of([0])
     figure("lead_in_ns", abs(lead_in - widths[0]))
+
+
+def ends(widths_of, vectors, run=None):
+    transfer(widths_of, vectors.ENDS)
 
 
 def mac(widths_of, vectors, run=None):
@@ -157,7 +168,7 @@ def loop(folder):
     figure("ugf_hz", crossing)
 
 
-BENCHES = {"neuron": neuron, "mac": mac, "zero": zero, "drift": drift, "startup": startup}
+BENCHES = {"neuron": neuron, "ends": ends, "mac": mac, "zero": zero, "drift": drift, "startup": startup}
 
 
 # MAIN

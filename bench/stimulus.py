@@ -121,6 +121,7 @@ def zero_deck(table):
 DECKS = {
     "neuron.sp": lambda: deck("whole neuron, mixed vectors", [vectors.NEURON_LEAD_IN, *vectors.NEURON]),
     "zero.sp": lambda: zero_deck(vectors),
+    "ends.sp": lambda: deck("whole neuron, mid-scale and full-scale sums", [vectors.ENDS_LEAD_IN, *vectors.ENDS]),
     "drift.sp": lambda: deck("drift with fixed inputs", [vectors.DRIFT_VECTOR] * (vectors.DRIFT_FIRST + vectors.DRIFT_COUNT)),
     "power.sp": lambda: deck("average power, full-scale codes", [vectors.POWER[0], *vectors.POWER], power=(1, 1 + len(vectors.POWER))),
     "startup.sp": lambda: deck("start-up after a supply ramp, no reset first", [vectors.STARTUP_VECTOR] * vectors.STARTUP_CYCLES,

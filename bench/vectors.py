@@ -30,6 +30,19 @@ NEURON = [
 ]
 NEURON_RECOVERY = (4, 6)  # measured cycles compared for recovery from the negative overload
 
+# ENDS
+# the crossings' neuron bench (crossings/lusmac_crossings.toml): mid-scale without pulses, the
+# positive full-scale code, and negative full-scale sums, whose error adds the zero-weight width's
+# shift with the passives to the steeper negative side of the transfer at fast transistors
+ENDS_LEAD_IN = ((0, 0, 0), (0, 0, 0))
+ENDS = [
+    ((0, 0, 0), (0, 0, 0)),             # mid-scale, 500 ns
+    ((15, 0, 0), (1000, 0, 0)),         # +15, 875 ns
+    ((-16, 0, 0), (1000, 0, 0)),        # -16, 100 ns
+    ((-8, -8, 0), (1000, 1000, 0)),     # -16 on two synapses, 100 ns
+    ((-16, 0, 0), (500, 0, 0)),         # -8, 300 ns
+]
+
 # MAC
 # synapse 0 alone: every code at 1000 ns, then the full-scale codes at 125, 250 and 500 ns
 MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))

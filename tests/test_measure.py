@@ -220,6 +220,8 @@ def run_post(bench, folder, **extra):
 
 @pytest.mark.parametrize("bench, widths, expected", [
     ("neuron", [800, 603, 454.5, 500, 1000, 497], {"err_pct": 0.8, "recovery_ns": 3, "lead_in_ns": 197}),
+    # 3 ns long at mid-scale, 12 ns short at -16 code-us (nominal 100 ns); the lead-in is not judged
+    ("ends", [200, 503, 600, 88, 700], {"err_pct": 1.2}),
     ("mac", [800, 500 + 3, 512.5 - 4, 525 - 1, 537.5 + 2, 550, 900],
      {"err_pct": 0.4, "slope_ns": 25, "intercept_ns": 500}),
     # VC starts 103 mV above VREF at 0.25 mV/ns, so it crosses 412 ns after the edge, 174 ns before PY
@@ -252,6 +254,8 @@ def test_post_fails_on_bad_input(tmp_path):
     t, py, phi2 = cycle_pulses([800, 603, 454.5, 500, 1000])  # one cycle short
     write_wrdata(tmp_path / "py.dat", t, py, phi2)
     assert fails("neuron")
+    write_wrdata(tmp_path / "py.dat", *cycle_pulses([800, 503, 600]))  # the third cycle missing
+    assert fails("ends")
     write_wrdata(tmp_path / "py.dat", t, py, np.zeros_like(t))  # PHI2 never high
     assert fails("zero")
     write_wrdata(tmp_path / "py.dat", *cycle_pulses([800, 500, 500, 487]))

@@ -8,6 +8,10 @@ NEURON = [
 NEURON_LEAD_IN = ((4, 0, 0), (1000, 0, 0))
 NEURON_RECOVERY = (5, 3)
 
+# mid-scale, +4 and -16 code-us
+ENDS = [((0, 0, 0), (0, 0, 0)), ((4, 0, 0), (1000, 0, 0)), ((-16, 0, 0), (1000, 0, 0))]
+ENDS_LEAD_IN = ((0, 0, 0), (0, 0, 0))
+
 # code x tx from 0 to 2 code-us
 MAC = [((code, 0, 0), (500, 0, 0)) for code in range(5)]
 MAC_LEAD_IN = ((0, 0, 0), (0, 0, 0))

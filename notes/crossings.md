@@ -29,6 +29,9 @@ Figures, one column a crossing:
   architecture's aim is 0.5 %. Then VCM and DUMP (mV) one cycle after the ramp against settled.
 - neuron: err_pct against the nominal transfer (the function row holds 5 % FS at the sign-off
   corners), recovery_ns and lead_in_ns.
+- ends: err_pct of the whole neuron over its own vectors (bench/vectors.py ENDS: mid-scale
+  without pulses, +15 at 1000 ns, -16 at 1000 ns, -8 and -8 at 1000 ns, -16 at 500 ns), held to
+  the function row's 5 % FS by the configuration's row function_ends at every crossing.
 
 | bench: figures | ss_high_cold | ss_low_hot | ff_low_hot | ff_low_cold | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -46,6 +49,23 @@ The vpc_slope row is from a second run of that bench alone, after its input was 
 (below); the dump_loop row is from the cells with the DUMP anchor's repaired zero (below).
 
 ## What the crossings showed
+
+- **Full-scale negative sums 5.9 % FS off at ff_wcs (the row function_ends).** `signoff sim
+  crossings/lusmac_crossings.toml ends` on the cells of 44d39a8 (runs /tmp/lusmac/tmid/E0_ff_wcs
+  and E0_ss_bcs, not kept), widths in ns against nominal:
+
+  | cycle | nominal | ff_wcs | ss_bcs |
+  |---|---|---|---|
+  | mid-scale, no pulses | 500 | 475.7 | 496.8 |
+  | +15 at 1000 ns | 875 | 854.2 | 874.0 |
+  | -16 at 1000 ns | 100 | 42.4 | 91.2 |
+  | -8, -8 at 1000 ns | 100 | 40.8 | 85.0 |
+  | -16 at 500 ns | 300 | 259.0 | 293.3 |
+  | err_pct | 5 | 5.92 | 1.50 |
+
+  Two terms add: the zero-weight width is 22.5 ns shorter than at fast (bcs passives), and the
+  negative side is steep at fast transistors, where a source unit carries 5.9 % more than a sink
+  unit. Causes and fix in notes/integrator.md and notes/bias.md.
 
 - **DUMP anchor under 60 deg (mended).** The first run, on the cells before the fix, gave the
   all-sink state 58.9 deg at ff_low_cold and 59.1 deg at ss_bcs. Three attempts and the fix are
