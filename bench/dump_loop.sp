@@ -7,10 +7,10 @@ lusmac DUMP anchor loop gain, real loads, three load states
 * keeping its own load, is T = -Z12 Z21 / (Z11 Z22), positive for negative feedback.
 * XN7 carries the anchor's bias plus whatever the units leave on DUMP, so its gm and the
 * loop follow the codes. Three states, each a DC state with the integrator in reset:
-*   idle:   zero weights, mid-scale sink on DUMP (PHI1 low)
+*   idle:   zero weights
 *   sink:   +15 on all three synapses, 45 unit sinks on SUM, 48 sources still on DUMP
 *   source: -16 on all three synapses, 48 unit sources on SUM, 48 sinks still on DUMP
-* in the last two the mid-scale sink is on SUM, as it is whenever PX steers units.
+* The mid-scale sink is on SUM in every state, as in every phase.
 * pm_deg and ugf_hz are those of the state with the least margin; loop.dat holds its T.
 
 * SUPPLY AND BIAS

@@ -13,7 +13,7 @@ ib vdd ibias 200n
 xbias ibias vbn vbp vbpc vcm dump vdd 0 lusmac_bias
 
 * CLOCKS
-* reset closed (PHI2 high), mid-scale sink steered to DUMP (PHI1 low)
+* reset closed (PHI2 high); the mid-scale sink is on SUM in every phase
 vphi2 phi2s 0 {vdd}
 rphi2 phi2s phi2 500
 vphi1 phi1s 0 0

@@ -1,14 +1,17 @@
 .subckt lusmac_bias IBIAS VBN VBP VBPC VCM DUMP VDD VSS
 * N REFERENCE
-* IBIAS enters at the N cascode gate line. Each stack is a diode on a diode, so every
-* cascoded output copy holds its bottom device at exactly the reference's Vds = Vgs; a
-* resistor-set drop would need Vgs above two saturation voltages, which fails at ff/85 C.
+* IBIAS enters at the N cascode gate line and drops 0.13 V across XRB onto the bottom
+* diode, so every cascoded copy holds its bottom at 0.13 V less (its cascode's Vgs - VBN):
+* 0.10 to 0.14 V at every corner, while VBN runs from 0.05 V (ff, 85 C) to 0.22 V (ss, 0 C).
+* Saturated at ff, and low enough at ss that series stacks of bottoms keep their share
+* (notes/bias.md). The diode stays at VBN, so the copies carry 0.98 / 0.93 / 1.25 of its
+* current (typ / slow / fast); every transfer term is a ratio of copies.
 * No decoupling on the unit lines: a kick Q on a line of capacitance C is still Q/C exp(-t
 * gm/C) after t, which only falls with C while C is under t gm (20 pF on VBN for 3 us).
 * The followers' line VBPG is the exception below: it feeds no unit, only the VCM and DUMP
 * legs, and takes its N copy through a filter
-XN1 IBIAS IBIAS VBN VSS sg13_lv_nmos w=0.5u l=2u m=32   ; cascode replica, 32 units = 200 nA
-XN0 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=32       ; unit bottom replica
+XRB IBIAS VBN VSS rppd w=0.5u l=1250u                   ; 0.65 Mohm
+XN0 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=32       ; unit bottom replica, 200 nA
 
 * P REFERENCE
 * VBP is a single P diode, so it comes up once VDD covers one Vsg and the N copy; the
@@ -18,7 +21,13 @@ XN0 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=32       ; unit bottom replica
 * reference's Vsd = Vsg. 300 nA on VBP: the first reset after an unreset start drops VS
 * by 0.6 V, which kicks VBP by 20 % of current through the shifter's source drains
 XN2 nna VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=48       ; N copy of 48 units = 300 nA
-XN3 VBP IBIAS nna VSS sg13_lv_nmos w=0.5u l=2u m=48
+XN3 nnk IBIAS nna VSS sg13_lv_nmos w=0.5u l=2u m=48
+* second cascode: XN3's drain at VCM like the units' cascodes', not at VBP, where its
+* drain-induced lowering lifted the copy 0.8 % above the units at typ. The VCM leg's
+* composite at its density, so its source sits at VCM; gate on VGD (VG behind the DUMP
+* anchor's filter), so VBP's kicks at reset stay off VG
+XN3KT VBP VGD nnj VSS sg13_lv_nmos w=0.25u l=2u m=3
+XN3K nnj VGD nnk VSS sg13_lv_nmos w=1u l=2u m=3
 XP0 VBP VBP VDD VDD sg13_lv_pmos w=0.5u l=4u m=48       ; P unit bottom replica
 XN4 nnc VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8        ; N copy of 8 units = 50 nA
 XN5C VBPC IBIAS nnc VSS sg13_lv_nmos w=0.5u l=2u m=8

@@ -3,9 +3,11 @@
 * its own so that the loop bench can open the loop at the input gate alone
 * OTA TAIL
 * no cascode, the tail sits at VCM + Vsg (0.81 V at ss, 1.08 V), above the VBP-0.1 V
-* limit of a cascoded P source. w1 l1 devices: 23 um2 of VBP gate against 256 um2 in
-* unit bottoms, for about the same current
-XPT tail VBP VDD VDD sg13_lv_pmos w=1u l=1u m=23           ; 830 nA, Gm 21 uS or more at ff
+* limit of a cascoded P source. w1 l1 devices: 22 um2 of VBP gate against 256 um2 in
+* unit bottoms, for about the same current. 22, not 23: the bias holds the unit bottoms
+* saturated, so every P current runs 25 % above the reference's share at ff and 7 % below
+* at ss, and with 23 the loop kept 59.7 deg at fast
+XPT tail VBP VDD VDD sg13_lv_pmos w=1u l=1u m=22
 
 * INPUT PAIR
 * weak inversion at 400 nA each for gm/I near 28; 60 um2 each for 0.4 mV pair sigma.
@@ -64,15 +66,15 @@ XCC SUM VCMC cap_cmim w=40u l=40u
 XSW VINT PHI2 SUM VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * MID-SCALE SINK
-* Nmid = 13.75 units of the unit's own devices, set from the whole neuron's zero-weight
-* width at the three corners (notes/neuron.md). A stack carries less than its share where
-* the unit's drain (VBN) sits higher, so the sink is about 13.2 / 12.6 / 13.6 units at typ /
-* slow / fast (notes/integrator.md). Each whole unit is four unit bottoms in series, m=4 at
-* each position, under one unit cascode: 32 um2 at the unit's current density, each
-* position its own instance for the kit's width term. The quarter is one stack of four
-* bottoms under four cascodes in series, so its cascode too runs at the unit's density.
-* Whole units are set by adding or removing a group XNMnn, quarters by adding or removing
-* a stack XNQn (0 to 3).
+* Nmid = 11.75 units of the unit's own devices, set from the zero-weight width at the three
+* corners with 30 samples (notes/integrator.md). Each whole unit is four unit bottoms in
+* series, m=4 at each position, under one unit cascode: 32 um2 at the unit's current
+* density, each position its own instance for the kit's width term. A stack carries 0.96
+* to 0.97 of a single unit at every corner because the bias holds every bottom at 0.10 to
+* 0.14 V; at the bottoms' old Vds (VBN, 0.05 to 0.22 V) drain-induced lowering made it 0.92
+* to 0.99. The quarter is one stack of four bottoms under four cascodes in series, so its
+* cascode too runs at the unit's density. Whole units are set by adding or removing a group
+* XNMnn, quarters by adding or removing a stack XNQn (0 to 3).
 XNM01K nmx VBNC m01d VSS sg13_lv_nmos w=0.5u l=2u
 XNM01B4 m01d VBN m01c VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM01B3 m01c VBN m01b VSS sg13_lv_nmos w=0.5u l=4u m=4
@@ -128,16 +130,6 @@ XNM11B4 m11d VBN m11c VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM11B3 m11c VBN m11b VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM11B2 m11b VBN m11a VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM11B1 m11a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM12K nmx VBNC m12d VSS sg13_lv_nmos w=0.5u l=2u
-XNM12B4 m12d VBN m12c VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM12B3 m12c VBN m12b VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM12B2 m12b VBN m12a VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM12B1 m12a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM13K nmx VBNC m13d VSS sg13_lv_nmos w=0.5u l=2u
-XNM13B4 m13d VBN m13c VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM13B3 m13c VBN m13b VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM13B2 m13b VBN m13a VSS sg13_lv_nmos w=0.5u l=4u m=4
-XNM13B1 m13a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNQ1K4 nmx VBNC q1k3 VSS sg13_lv_nmos w=0.5u l=2u
 XNQ1K3 q1k3 VBNC q1k2 VSS sg13_lv_nmos w=0.5u l=2u
 XNQ1K2 q1k2 VBNC q1k1 VSS sg13_lv_nmos w=0.5u l=2u
@@ -164,10 +156,12 @@ XNQ3B2 q3b VBN q3a VSS sg13_lv_nmos w=0.5u l=4u
 XNQ3B1 q3a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
 
 * MID-SCALE STEERING
-XNS0 SUM PHI1 nmx VSS sg13_lv_nmos w=0.15u l=0.13u
-XNS1 DUMP phi1b nmx VSS sg13_lv_nmos w=0.15u l=0.13u
-XNS2 phi1b PHI1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XNS3 phi1b PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* none: the sink stays on SUM through reset and integration, so SUM sits I/Gm below VCM
+* both when the reset opens and at the sample, and its loads keep their charge. Steered on
+* PHI1 it drew that charge from Cint after the reset, 13 mV at fast, which moved with
+* cap_cmim through the discharge slope (notes/integrator.md). The switch stays, on, for the
+* unit's drain conditions. PHI1 and DUMP are no longer used in this cell
+XNS0 SUM VDD nmx VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * WIRING
 XWS SUM VSS cparasitic c=20f

@@ -122,12 +122,12 @@ Findings
      - only the unit's own devices in the mid-scale sink and the discharge
      - scratch DC deck (notes/integrator.md)
      - sizes dropped before any cell used them
-   * - D2 series stacks of unit bottoms carry less than a unit
-     - a stack of four is 0.958 / 0.918 / 0.989 of a single unit, so the mid-scale sink drifts by corner against the units
+   * - D2 stacked unit bottoms short at slow
+     - stack 0.918 of a unit: zero-weight width 19 ns short
      - medium
-     - none in this cut: Nmid set at the three corners together; the 4 % spread at slow is about 20 ns of PY
-     - bench/neuron.sp zero-weight widths at the three corners
-     - zero-weight widths 501.7 / 482.8 / 498.2 ns (R2)
+     - bottoms held at 0.10 to 0.14 V (IBIAS through 0.65 Mohm)
+     - zero bench
+     - stacks 0.969 / 0.967 / 0.971 (notes/integrator.md)
    * - D3 the drawn array coupled its control tracks into the bias lines
      - extracted coupling into VBN 26 fF, SUM 118 fF, DUMP 105 fF from toggling nets
      - high
@@ -189,6 +189,13 @@ Findings
      - command benches' ngspice at graded priorities, longest serial chains first (bench/parts.py)
      - .ci/run in a fresh clone
      - 37.1 minutes (2228 s) on f88ee7d, green, both configurations SIGNOFF PASS; still over the aim, bound by total CPU: open in signoff/pending (ci_time)
+
+   * - D13 ends 5.9 % FS off at ff_wcs
+     - P unit 5.9 % above N at fast; mid-scale lag follows cap_cmim
+     - high
+     - cascoded VBP copy; mid-scale sink always on SUM
+     - ends bench
+     - P within 0.21 % of N (notes/bias.md)
 
 CI time
 -------

@@ -6,7 +6,11 @@ them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
 
 ## Structure
 
-- N reference: IBIAS into a cascode replica on a unit bottom replica (diode on diode), 32 units.
+- N reference: IBIAS through 0.65 Mohm of rppd into a unit bottom diode of 32 units. IBIAS is
+  the cascode gate line, so every cascoded copy holds its bottom at 0.13 V less the cascode's Vgs
+  - VBN: 0.10 to 0.14 V at every corner and crossing (below).
+- VBP's N copy (48 units) under a second cascode (the VCM leg's composite, gate on VGD), which
+  holds its first cascode's drain at VCM as the units' are.
 - VBP: one P unit-bottom diode fed by a 48-unit N copy (300 nA). VBPC: its own 50 nA stack, a
   P cascode replica on a P bottom replica at the unit's density, so every cascoded P copy still
   holds its bottom at the reference's Vsd = Vsg.
@@ -21,6 +25,35 @@ them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
 - No decoupling capacitor on the unit lines (VBN, IBIAS, VBP, VBPC).
 
 ## Design failures
+
+- **Unit bottoms at Vds = VBN.** The N reference was a cascode replica (diode) on the bottom
+  diode, so every copy's bottom sat at VBN: 0.150 / 0.223 / 0.053 V (typ / slow / fast). At
+  fast (85 C, UT 31 mV) 53 mV is the bottoms' linear region, where a copy's current follows its
+  own drain by 0.5 %/mV; VBP's N copy, whose first cascode had its drain at VBP (1.1 V) instead
+  of near VCM, got its bottom 11 mV higher through that cascode's drain-induced lowering, and a P
+  unit carried 5.9 % more than an N unit (7.11 against 6.71 nA; 0.8 % at typ, 0.6 % at slow).
+  At slow, 0.223 V of Vds cost a series stack of bottoms 8 % against a single unit (the
+  mid-scale sink, notes/integrator.md). Scratch DC deck with a unit sink and source and the
+  mid-scale sink, drains at VCM (pn.sp, /tmp/lusmac/tmid/dc, not kept). Attempts:
+  - second cascode on VBP's N copy alone (gate on VG, VCM leg's composite): P against N -0.04 /
+    -0.06 / +0.31 % (typ / slow / fast), the stack ratio unchanged;
+  - the cascode replica replaced by rppd between IBIAS and VBN (the bottom diode carries all 200
+    nA): bottoms at IR - (Vgs_c - VBN), 0.094 / 0.096 / 0.095 V at 0.5 Mohm, 0.118 / 0.123 / 0.116 V
+    at 0.65 Mohm, 0.143 / 0.151 / 0.138 V at 0.8 Mohm; the stack ratio flat within 0.3 / 0.4 /
+    1.2 %; but the copies now carry 0.98 / 0.93 / 1.25 of the diode's share at 0.65 Mohm, since
+    the diode itself stays at VBN;
+  - the reference bottom at the copies' Vds: the 200 nA split between a cascoded bottom of 24
+    (16) units and a diode of 8 (16) units, with 2.6 (1.3) Mohm from IBIAS to VBN: copies at
+    -0.5 / -1.9 / +7.4 % (-1.2 / -3.7 / +12.9 %) of 6.25 nA, stacks within 0.7 %. It also moved
+    t_cmp to 81 / 85 / 59 ns (the comparator's tail, at its own Vds, then tracks the units). But
+    VBN settled ten times more slowly after the ramp (bench/startup.sp one cycle after it: 0.39 /
+    0.48 / 0.04 mV off against 0.04 / 0.05 / 0.015 mV), and at 16 units the start-up deck stopped
+    on 'timestep too small' at IBIAS at typ and fast, at a PY edge, as the old MAC run had.
+    Dropped.
+  Fix: the resistor at 0.65 Mohm with the second cascode. P against N -0.04 / -0.06 / +0.21 %
+  (ff_wcs +0.19, ss_bcs -0.06); stacks within 0.4 % over typ / slow / fast. The unit current
+  follows: 6.10 / 5.80 / 7.82 nA (8.01 at ff_wcs, 5.68 at ss_bcs), so every P current too; each
+  transfer term is a ratio of units, and loop margins scale with the currents together.
 
 - **Bias lines took several cycles after the ramp.** First cut, bench/bias_start.sp at typ
   (snapshot cells): one cycle after the ramp the unit sink was 7.9 % off, the unit source 18 %,
@@ -56,7 +89,37 @@ Tried and dropped: a separate P line for the DUMP anchor (VBPD): typ VCM 0.20 to
 0.05 to 0.07 %, as each N copy adds load and start-up kick to VBN. 300 nA on the old stacked P
 reference: slow got worse (VBN 0.21 %, VCM 1.06 mV).
 
+## N reference, per corner
+
+Scratch pn.sp (/tmp/lusmac/tmid/dc, not kept): the bias block with a unit sink and a unit source
+(schematic unit), SUM and DUMP held at VCM, operating point. Before: the cells of 44d39a8.
+
+| | typ | slow | fast | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| VBN (V) | 0.150 | 0.223 | 0.053 | 0.053 | 0.223 |
+| IBIAS line (V), before / now | 0.314 / 0.277 | 0.474 / 0.362 | 0.102 / 0.169 | 0.102 / 0.194 | 0.474 / 0.337 |
+| unit bottom's Vds (V), before / now | 0.149 / 0.118 | 0.219 / 0.123 | 0.064 / 0.116 | 0.065 / 0.139 | 0.216 / 0.101 |
+| unit sink (nA), before / now | 6.25 / 6.10 | 6.23 / 5.80 | 6.71 / 7.82 | 6.76 / 8.01 | 6.22 / 5.68 |
+| P against N (%), before / now | +0.79 / -0.04 | +0.59 / -0.06 | +5.90 / +0.21 | +5.10 / +0.19 | +0.84 / -0.06 |
+| VCM (V), before / now | 0.305 / 0.298 | 0.329 / 0.308 | 0.314 / 0.348 | 0.377 / 0.417 | 0.273 / 0.251 |
+
+MAC bench (`signoff sim signoff/lusmac.toml mac`, extracted array, runs /tmp/lusmac/tmid/F_mac_C):
+slope below and above code 0 at fast 25.33 and 25.23 ns per code-us (27.1 and 25.3 before),
+mac_error 0.59 / 0.65 / 0.53 % FS (0.80 / 1.00 / 1.35 before).
+
+Every P current follows the unit, so the OTA's tail lost a device (notes/integrator.md): with 23
+its loop kept 59.7 deg at fast. bench/power.sp at typ: 7.60 uW (7.89 before; run F_power_typ).
+
+Start-up (bench/startup.sp, `signoff sim`, runs F_startup_C; before: the same deck on the cells
+of 44d39a8, runs /tmp/lusmac/tmid/d/startup_base_C): 2 / 2 / 1 cycles, as before. One cycle after
+the ramp the IBIAS line is -0.93 / -1.01 / -0.83 mV and VBN -0.156 / -0.149 / -0.142 mV from their
+settled values (before -0.12 / -0.12 / -0.06 and -0.043 / -0.055 / -0.015 mV): the line now
+charges through 0.65 Mohm, and VBN carries the line's charging current for it. At the unit's
+gm/I that VBN error is about 0.45 % of current, under the 0.5 % aim but three times the old one.
+
 ## Settling one cycle after the ramp
+
+The table below is from the reference before the resistor (cascode replica on the diode).
 
 bench/bias_start.sp reads each line at 12.99 us and at the same phase nine cycles later. Current
 error in % of the settled value, VCM and DUMP in mV.
@@ -82,12 +145,15 @@ bias_start.sp as kept (no dummy) VBN 1.8 / 2.3 / 2.4 %, VCM 1.4 / 6.9 / 5.8 mV: 
 
 | loop | typ | slow | fast | deck |
 |---|---|---|---|---|
-| VCM buffer, PM (deg) | 66.8 | 66.0 | 74.4 | bench/vcm_loop.sp |
-| VCM buffer, crossing (kHz) | 349 | 349 | 300 | bench/vcm_loop.sp |
-| VCM buffer, gain at 1 kHz (dB) | 22.3 | 22.3 | 17.3 | bench/vcm_loop.sp |
-| DUMP anchor, PM, worst state (deg) | 67.0 | 64.7 | 71.5 | bench/dump_loop.sp |
-| DUMP anchor, crossing (kHz) | 467 | 519 | 380 | bench/dump_loop.sp |
-| DUMP anchor, gain at 1 kHz, lowest | 4.8 | 4.8 | 3.3 | bench/dump_loop.sp |
+| VCM buffer, PM (deg) | 67.5 | 67.7 | 72.0 | bench/vcm_loop.sp |
+| VCM buffer, crossing (MHz) | 1.52 | 1.47 | 1.32 | bench/vcm_loop.sp |
+| VCM buffer, gain at 1 kHz (dB) | 34.6 | 34.9 | 25.5 | bench/vcm_loop.sp |
+| DUMP anchor, PM idle / sink / source (deg) | 74.7 / 71.9 / 77.1 | 75.5 / 73.5 / 76.8 | 75.0 / 72.7 / 81.5 | bench/dump_loop.sp |
+| DUMP anchor, crossing, worst state (MHz) | 2.55 | 2.34 | 2.53 | bench/dump_loop.sp |
+| DUMP anchor, gain at 1 kHz, source state | 26.3 | 27.3 | 9.5 | bench/dump_loop.sp |
+
+`signoff sim signoff/lusmac.toml` at each corner with the cells as committed, extracted array
+(runs /tmp/lusmac/tmid/F_vcm_loop_C, F_dump_loop_C).
 
 Both decks inject a current at the high node, then at the output, and take the loop gain of the
 two-node reduction, T = -Z12 Z21 / (Z11 Z22); this keeps each side's load and counts the
@@ -116,6 +182,9 @@ bench/power.sp, typ, with the snapshot VPC: 7.53 uW.
   400 nA times 0.75 Mohm, so it needs the N reference itself within 0.03 % at 12.99 us, and VBN
   with the dummy settles with 0.7 us from the ramp's end and the first reset.
 - VBPC at slow has 0.04 % of margin.
+- VBN one cycle after the ramp: 0.45 % of current with the resistor in the N reference (above);
+  bench/bias_start.sp was not run again, and its IBIAS gm/I probe is a diode-connected cascode
+  replica, which the reference no longer has.
 
 ## VCM and DUMP inside a cycle
 

@@ -65,7 +65,25 @@ The vpc_slope row is from a second run of that bench alone, after its input was 
 
   Two terms add: the zero-weight width is 22.5 ns shorter than at fast (bcs passives), and the
   negative side is steep at fast transistors, where a source unit carries 5.9 % more than a sink
-  unit. Causes and fix in notes/integrator.md and notes/bias.md.
+  unit. Causes and fix in notes/integrator.md and notes/bias.md. With the cells of the commit
+  that mends them (runs /tmp/lusmac/tmid/F_ends_C, F_neuron_C, F_ota_loop_C, not kept):
+
+  | crossing | ends err_pct | neuron err_pct | neuron, without the near-bottom cycles 11 to 16 | ota_loop pm_deg |
+  |---|---|---|---|---|
+  | ff_wcs | 4.52 | 6 | 3.65 | 55.7 |
+  | ss_bcs | 1.34 | 4 | 1.90 | 70.3 |
+  | ss_high_cold | 0.43 | not run | | not run |
+  | ss_low_hot | 1.83 | not run | | not run |
+  | ff_low_hot | 3.30 | not run | | not run |
+  | ff_low_cold | 1.19 | not run | | not run |
+
+  At ff_wcs the ends bench now reads mid-scale 463.7 ns, +15 842.3, -16 56.5, -8/-8 54.8, -16 at
+  500 ns 262.6 ns: 25.2 and 25.4 ns per code-us above and below zero, the error now mostly the zero-weight
+  width's (Nmid 11.75, t_cmp 55 ns there). The neuron bench's near-bottom cycles give 0 ns for
+  nominal 30 to 60 ns at ff_wcs and 30, 40 ns at ss_bcs, the converter's fault that the
+  sign-off corners show too. The OTA's margin at ff_wcs fell from 60.7 deg: every P current, the
+  OTA's tail with them, runs 28 % above the reference's share there since the bias holds the
+  unit bottoms saturated (notes/bias.md); the crossings are not rows of the sign-off.
 
 - **DUMP anchor under 60 deg (mended).** The first run, on the cells before the fix, gave the
   all-sink state 58.9 deg at ff_low_cold and 59.1 deg at ss_bcs. Three attempts and the fix are

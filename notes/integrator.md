@@ -20,44 +20,133 @@ Figures are from the schematic, ngspice 45; no mismatch unless a sample count is
   device), top w6.5 l2, bottom w0.5 l12: VCN within 0.20 / 0.24 / 0.21 % one cycle after the
   ramp (notes/bias.md, scratch A). The loads' bottoms get 0.204 / 0.198 / 0.231 V at typ / slow /
   fast (scratch ota_dc.sp, VINT held at 0.42 V), the first cut's 0.198 / 0.181 / 0.235.
-- **The 800 nA tail loaded VBP with 256 um2.** Now 23 w1 l1 devices: 832 / 863 / 894 nA
-  (scratch ota_dc.sp); with 22 devices Gm at fast was 20.6 uS, too close to 20.
-- **Mid-scale sink too small.** Ten w0.5 l4 units (20 um2) gave 2.5 % of current sigma. Now 12
-  groups of four unit bottoms in series, m=4 at each position under one unit cascode, and one
-  quarter stack of four bottoms under four cascodes in series: 392 um2 at the unit's density,
-  52 bottom instances. 30 samples (scratch mid_sigma.sp, gate lines from bench sources): 73.3 nA,
-  sigma 0.40 nA = 0.54 %.
+- **The 800 nA tail loaded VBP with 256 um2.** Fix: w1 l1 devices, 23 of them: 832 / 863 / 894
+  nA (scratch ota_dc.sp); with 22 devices Gm at fast was 20.6 uS, too close to 20. Since the
+  bias holds the unit bottoms saturated (notes/bias.md) every P current runs 25 % higher at
+  fast, the loop crossed at 2.19 MHz with 59.7 deg there, and the tail is back to 22 devices
+  (61.3 deg).
+- **Mid-scale sink too small.** Ten w0.5 l4 units (20 um2) gave 2.5 % of current sigma. Fix:
+  groups of four unit bottoms in series, m=4 at each position under one unit cascode, 32 um2 a
+  unit at the unit's density. With 12 groups and a quarter stack (392 um2, 52 bottom instances),
+  30 samples (scratch mid_sigma.sp, gate lines from bench sources): 73.3 nA, sigma 0.40 nA =
+  0.54 %. The sink now has 11 groups and three quarter stacks (376 um2, 56 bottom instances);
+  its sigma was not simulated again.
+- **The stacks' share moved with corner (D2).** A group carried 0.958 / 0.918 / 0.989 of a single
+  unit sink (typ / slow / fast; scratch mid_dc.sp), so with Nmid set at the three corners together
+  the zero-weight width at slow was 19 ns short of typ's (bench/neuron.sp 482.8 ns). Cause
+  (scratch dibl.sp): a unit bottom's current rises with its drain voltage even in weak inversion
+  (6.25 to 6.92 nA from 0.15 to 0.3 V at typ), while a stack's top segment sees only part of that
+  drain; the ratio is a function of the bottoms' Vds (0.958 / 0.954 / 0.962 at 0.15 V, 0.973 /
+  0.973 / 0.974 at 0.10 V), and the bottoms sat at Vds = VBN, 0.150 / 0.223 / 0.053 V. Attempts in
+  the sink alone: a cascode at 1/2 to 1/6 of the unit's density (scratch casc.sp) moved typ and
+  slow up 0.4 to 0.9 % and fast up 8 to 14 %; series order k = 2, 4, 8 (scratch korder.sp) gave
+  0.971 / 0.943 / 0.992, 0.958 / 0.918 / 0.989, 0.953 / 0.907 / 0.988 (and k = 2 costs twice the
+  sigma at the same current). Fix, in the bias (notes/bias.md): every bottom now sits at 0.10 to
+  0.14 V. Table below.
+- **Mid-scale sink steered on PHI1: a lag that moved with cap_cmim.** The sink ran to DUMP outside
+  PHI1, so it pulled SUM below VCM (I/Gm, 4.2 mV at fast) only after the reset had opened; the
+  compensation capacitor and SUM's other loads gave up that charge, which Cint then lacked: 13 mV
+  of VINT at the sample at fast, three times I/Gm. A voltage converts to PY through the discharge
+  slope, which follows cap_cmim, so this lag alone made 8.9 ns of the 19.2 ns between bcs and wcs
+  cap_cmim at fast (scratch zero runs /tmp/lusmac/tmid/z/base_fast and base_fast_cw, split by
+  block: the cap ratio 10.9 ns, the lag 8.9, the follower's offset 3.7, t_cmp and the discharge's
+  bend -4.3; resistors at wcs alone moved the width 1.5 ns). Fix: no steering; the sink stays on
+  SUM through reset and integration, so SUM sits I/Gm low both when the reset opens and at the
+  sample and the loads keep their charge. The integration then runs from PHI2 falling to PHI1
+  falling (1.9 us), and Nmid fell from 13.75 to 11.75. The wcs - bcs move of the zero-weight width
+  went from -22.7 to -12.7 ns at ff and from +18.5 to +10.5 ns at ss (same bias, scratch runs v1
+  and v2 in /tmp/lusmac/tmid/z).
 
-## Mid-scale ratio to the unit: not flat
+## Mid-scale ratio to the unit
 
-Effective Nmid (sink current over one unit sink with its cascode and switch, drain 0.3 V),
-scratch mid_dc.sp:
+Sink current over one unit sink with its cascode and switch, both drains at VCM, bias block
+included (scratch pn.sp in /tmp/lusmac/tmid/dc, schematic unit):
 
-| | typ | slow | fast |
-|---|---|---|---|
-| whole group / unit | 0.958 | 0.918 | 0.989 |
-| quarter stack / unit | 0.2396 | 0.2297 | 0.2433 |
-| Nmid set 12.25, effective | 11.74 | 11.25 | 12.12 |
+| | typ | slow | fast | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| bottoms' Vds (V), before | 0.149 | 0.219 | 0.064 | 0.065 | 0.216 |
+| Nmid 13.75 effective, before | 13.18 | 12.62 | 13.60 | 13.59 | 12.64 |
+| bottoms' Vds (V), now | 0.118 | 0.123 | 0.116 | 0.139 | 0.101 |
+| Nmid 11.75 effective, now | 11.39 | 11.36 | 11.40 | 11.34 | 11.44 |
 
-The stack's top node sits within 2 mV of the unit's bottom drain at every corner, so this is not
-the cascode-density error of the first cut. Cause (scratch dibl.sp): in this kit a unit bottom's
-current rises with its drain voltage even in weak inversion (6.25 to 6.92 nA from 0.15 to 0.3 V
-at typ), while a stack's top segment sees only part of it. The stack ratio is then a function
-of the bottoms' Vds alone: 0.958 / 0.954 / 0.962 at 0.15 V and 0.973 / 0.973 / 0.974 at 0.10 V
-(typ / slow / fast). Our bottoms sit at Vds = VBN, which is 0.150 / 0.223 / 0.053 V. Attempts:
-
-- unit-density cascode per group, as above: 0.958 / 0.918 / 0.989;
-- cascode at 1/2 to 1/6 of the unit's density (scratch casc.sp): typ and slow up 0.4 to 0.9 %,
-  fast up 8 to 14 %;
-- series order k = 2, 4, 8 (scratch korder.sp): 0.971 / 0.943 / 0.992, 0.958 / 0.918 / 0.989,
-  0.953 / 0.907 / 0.988.
-
-A flat ratio needs every bottom held at one Vds over the corners (about 0.1 V), which is a change
-to the N reference and to every block's bottoms, or area without stacks.
+The ratio now moves 0.4 % over typ / slow / fast and 0.9 % over all five (the resistor that sets
+the bottoms' Vds follows res corner), against 7.5 % before.
 
 Setting Nmid: whole units by adding or removing a group XNMnn (a cascode and four m=4
-positions), quarters by adding or removing a quarter stack XNQn (0 to 3). Each group is 0.958 of
-a unit at typ, each quarter stack 0.240.
+positions), each 0.969 of a unit at typ; quarters by adding or removing a quarter stack XNQn
+(0 to 3), each about a quarter of that. A quarter is 10.4 to 10.7 ns of PY.
+
+## Zero-weight width by block
+
+bench/parts.py zero (the zero bench's deck and split, no mismatch) at each corner's models,
+extracted array, scratch runs /tmp/lusmac/tmid/z/TAG_CORNER. Columns: width, then its parts in ns
+of PY: integrator (VINT - VCM at the sample over the slope), follower, sample step, comparator
+(t_cmp), minus the closure (the discharge's bend); W - t_cmp is what t_cmp leaves.
+
+| before (44d39a8) | width | integrator | follower | sample | t_cmp | bend | W - t_cmp | slope mV/ns |
+|---|---|---|---|---|---|---|---|---|
+| typ | 501.4 | 534.0 | -21.2 | -3.5 | 82.5 | 9.7 | 418.9 | 0.2481 |
+| slow | 482.1 | 507.2 | -18.7 | -6.8 | 90.1 | 10.4 | 392.0 | 0.2269 |
+| fast | 498.2 | 556.2 | -23.5 | 0.1 | 53.1 | 12.4 | 445.1 | 0.2924 |
+| ff_wcs | 475.7 | 535.9 | -27.1 | -0.2 | 53.5 | 13.6 | 422.2 | 0.2457 |
+| ss_bcs | 496.8 | 524.4 | -16.3 | -6.5 | 88.9 | 6.4 | 407.9 | 0.2719 |
+
+| now (Nmid 11.75) | width | integrator | follower | sample | t_cmp | bend | W - t_cmp | slope mV/ns |
+|---|---|---|---|---|---|---|---|---|
+| typ | 495.9 | 527.4 | -18.9 | -3.4 | 82.1 | 8.8 | 413.8 | 0.2424 |
+| slow | 498.2 | 523.9 | -18.3 | -7.0 | 89.6 | 10.0 | 408.6 | 0.2114 |
+| fast | 476.9 | 533.1 | -18.0 | -0.4 | 53.1 | 9.2 | 423.8 | 0.3415 |
+| ff_wcs | 464.2 | 519.5 | -20.2 | -0.7 | 54.6 | 11.1 | 409.6 | 0.2915 |
+| ss_bcs | 508.7 | 536.0 | -16.2 | -6.7 | 88.4 | 7.2 | 420.3 | 0.2486 |
+
+Runs v2_CORNER (the cells as committed but with 23 OTA tail devices); with 22, as committed,
+`signoff sim signoff/lusmac.toml zero --samples 0` gives 495.4 / 497.7 / 476.5 ns at typ / slow /
+fast (runs /tmp/lusmac/tmid/F_zero_C). With a quarter stack more (Nmid 12, runs wt1_CORNER)
+every width is 10.4 to 10.7 ns longer. W - t_cmp spreads over 392.0 to 445.1 ns before and 408.6
+to 423.8 now. What is left of it is the passives: at typ passives (the mean of the wcs and bcs
+runs) ss and ff give 414.5 and 416.7 ns against typ's 413.8. The remaining passive term is the
+sampled node's share of capacitance that is not cap_cmim (about 0.10 pF of 1.0 to 1.2 pF: the
+comparator's input and switch junctions, lusmac_vpc), which makes C_VC / Cint 2.3 % larger at
+bcs than at wcs, 12 ns of PY, and the VPC's sampling step (-7 to 0 ns). t_cmp adds one for one:
+with it the three sign-off corners lie within 476.9 to 498.2 ns (482.1 to 501.4 before), fast
+short of typ by t_cmp's 29 ns. A change of t_cmp at a corner moves that corner's width by the
+same amount; with t_cmp at 82 ns everywhere the five corners would lie within 490.7 to 505.9 ns
+(464.2 to 508.7 now, 475.7 to 501.4 before).
+
+## Zero-weight row, 30 samples
+
+`signoff sim signoff/lusmac.toml zero --corner C --samples 30` (seeds 1 to 30, extracted array),
+runs /tmp/lusmac/tmid/Z0_slow (cells of 44d39a8) and Z1_typ, Z1_slow, Z1_fast (Nmid 12 and 23 OTA
+tail devices, else as committed); % FS:
+
+| | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| slow, before | -1.91 | 1.14 | -5.31 | +1.50 |
+| typ, Nmid 12 | +0.80 | 1.11 | -2.52 | +4.13 |
+| slow, Nmid 12 | +1.08 | 1.26 | -2.71 | +4.86 |
+| fast, Nmid 12 | -1.12 | 0.83 | -3.62 | +1.36 |
+
+Every seed converged (gmin stepping). The sigma at fast is lower because the unit current and
+with it the discharge slope run 25 % higher there, so the voltage offsets (OTA, follower,
+comparator) cost fewer ns. The samples of the two cell versions are not the same draws (the
+device list changed), so sigmas differ by sampling as well: 30 samples scatter about 13 %.
+With Nmid 11.75, 10.5 ns shorter everywhere, the means become about -0.25 / +0.03 / -2.2 % FS:
+typ and slow hold (-3.6 to +3.1, -3.8 to +3.8) and fast misses at -4.7 % FS. No Nmid holds all
+three: slow and fast need their means within 17 ns of each other, and they lie 22 ns apart,
+t_cmp's 36.5 ns less the passives' 15.
+
+## Rows on the cells as committed
+
+`signoff sim signoff/lusmac.toml BENCH --corner C --samples 0`, extracted array, runs
+/tmp/lusmac/tmid/F_BENCH_C (not kept); typ / slow / fast:
+
+- mac_error 0.59 / 0.65 / 0.53 % FS (0.80 / 1.00 / 1.35 before);
+- neuron err_pct 5 / 4 / 5 % FS, all from the near-bottom cycles 11 to 16 (nominal 30 to 80 ns,
+  the converter's fault: 0 ns for nominal 30 to 50, 30 and 40, 30 to 50 ns); without them 0.59 /
+  0.85 / 2.36; recovery_ns 1.2 / 2.3 / 2.2, lead_in_ns 8.0 / 7.4 / 6.1;
+- drift at fast 0.0010 % FS; power at typ 7.60 uW; startup 2 / 2 / 1 cycles;
+- stability 74.5 / 74.6 / 61.3 deg, vcm_stability 67.5 / 67.7 / 72.0, dump_stability 71.9 / 73.5 /
+  72.7.
 
 ## Compensation capacitor returned to VCM
 
@@ -73,11 +162,17 @@ deg (typ / slow / fast).
 
 | figure | typ | slow | fast | deck |
 |---|---|---|---|---|
-| pm_deg | 65.1 | 66.2 | 61.8 | bench/ota_loop.sp |
-| ugf_hz | 1.28 M | 1.32 M | 1.27 M | bench/ota_loop.sp |
-| Gm (uS), VINT at 0.42 V | 23.7 | 26.5 | 21.7 | scratch ota_dc.sp |
-| tail (nA) | 832 | 863 | 894 | scratch ota_dc.sp |
-| VCN replica (nA) | 221 | | | scratch legs.sp |
+| pm_deg | 74.5 | 74.6 | 61.3 | bench/ota_loop.sp (signoff sim, runs /tmp/lusmac/tmid/F_ota_loop_C) |
+| ugf_hz | 1.82 M | 1.87 M | 2.09 M | same |
+| pm_deg with 23 tail devices | 72.5 | 72.6 | 59.7 | same, runs F_ota_loop_C_m23 |
+| pm_deg before the bias change | | | 62.3 | scratch copy of ota_loop.sp, cells of 44d39a8 |
+| Gm (uS), VINT at 0.42 V, 23 devices, before | 23.7 | 26.5 | 21.7 | scratch ota_dc.sp |
+| tail (nA), 23 devices, before | 832 | 863 | 894 | scratch ota_dc.sp |
+| VCN replica (nA), before | 221 | | | scratch legs.sp |
+
+With 22 devices and the unit current at 0.98 / 0.93 / 1.25 of its old share (notes/bias.md),
+the tail and Gm scale by about 0.93 / 0.89 / 1.20 from the rows marked before (Gm about 23.5
+uS at slow); they were not simulated again.
 
 ## Offset split (30 samples, fixed seeds, typ)
 
@@ -94,6 +189,12 @@ mirror 0.35 mV; larger mirrors lower the n2 pole below the loop's 1.3 MHz crossi
 
 ## Open
 
-- The mid-scale ratio over corners (above).
+- The zero-weight width at fast rests on the VPC's t_cmp (53 ns against 82 at typ, above); with
+  it the row zero_weight cannot hold at all three corners with a sigma of 1.1 to 1.3 % FS.
+- bench/noise.sp holds the integrator's PHI1 low so that the sink runs to DUMP and counts its
+  noise in bench/noise.py (MID_UNITS 13.75, 1.8 us); with the sink on SUM its noise is now in the
+  spectrum too, so that bench counts it twice. Not rerun.
+- The model (model/lusmac_neuron.sv, bench/characterise.py) counts the mid-scale charge over
+  PHI1's 1.8 us; the sink now integrates over 1.9 us, which the solved lag absorbs at zero weights.
 - OTA offset 1.38 mV against 1.2 mV.
-- PM at fast is 61.8 deg.
+- PM at fast is 61.3 deg, and 55.7 deg at the ff_wcs crossing (60.7 before the bias change).

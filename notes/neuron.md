@@ -40,6 +40,20 @@
   26.6 ns per code-us. Fix: Nmid 13.75 (one unit and two quarter stacks more; a unit is about 36
   ns of PY). Figures after it are in README.md.
 
+- **A zero-weight seed at slow without an operating point (not reproduced).** A sign-off run at
+  slow reported 29 of 30 samples, one seed's operating point found only by ngspice's transient
+  fallback (which bench/parts.py rejects). On the cells of 44d39a8 the same bench (`signoff sim
+  ... zero --corner slow --samples 30`, run /tmp/lusmac/tmid/Z0_slow) converged at all 30 seeds,
+  each by dynamic gmin stepping, and so did an operating-point-only deck of each (plain Newton
+  fails on every seed, and on the bias block alone, from the all-zero start). The operating point
+  puts the comparator at its own decision point: PHI1 and PHI2 are both high, so VC = VS, which
+  the reset holds at VREF plus the follower's and OTA's offsets: VC - VREF -7.3 to +2.6 mV over
+  the 30 seeds, against a trip near +0.6 mV. A sweep of one seed's replica input by 5 to 50 uV
+  steps across the trip (scratch, /tmp/lusmac/tmid/opx) converged at every step, with ny anywhere
+  from 0 to 1.03 V. After the bias and mid-scale changes (notes/bias.md, notes/integrator.md) the
+  bench converged at all 90 samples at typ, slow and fast (runs Z1_typ, Z1_slow, Z1_fast). The
+  failing seed's cause was not found.
+
 ## The two far zero-weight samples of the first cut
 
 We ran the first cut's zero.sp again with the same 30 seeds at typical (signoff sim, schematic),
