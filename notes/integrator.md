@@ -115,24 +115,26 @@ same amount; with t_cmp at 82 ns everywhere the five corners would lie within 49
 
 ## Zero-weight row, 30 samples
 
-`signoff sim signoff/lusmac.toml zero --corner C --samples 30` (seeds 1 to 30, extracted array),
-runs /tmp/lusmac/tmid/Z0_slow (cells of 44d39a8) and Z1_typ, Z1_slow, Z1_fast (Nmid 12 and 23 OTA
-tail devices, else as committed); % FS:
+`signoff sim signoff/lusmac.toml zero --corner C --samples 30` (seeds 1 to 30, extracted array);
+runs /tmp/lusmac/tmid/Z0_slow (cells of 44d39a8), Z2_C (the cells as committed) and Z1_C (Nmid 12
+and 23 OTA tail devices); % FS:
 
 | | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
 | slow, before | -1.91 | 1.14 | -5.31 | +1.50 |
+| typ, as committed | -0.18 | 1.17 | -3.67 | +3.32 |
+| slow, as committed | +0.13 | 1.35 | -3.92 | +4.19 |
+| fast, as committed | -2.15 | 0.87 | -4.75 | +0.44 |
 | typ, Nmid 12 | +0.80 | 1.11 | -2.52 | +4.13 |
 | slow, Nmid 12 | +1.08 | 1.26 | -2.71 | +4.86 |
 | fast, Nmid 12 | -1.12 | 0.83 | -3.62 | +1.36 |
 
-Every seed converged (gmin stepping). The sigma at fast is lower because the unit current and
-with it the discharge slope run 25 % higher there, so the voltage offsets (OTA, follower,
-comparator) cost fewer ns. The samples of the two cell versions are not the same draws (the
-device list changed), so sigmas differ by sampling as well: 30 samples scatter about 13 %.
-With Nmid 11.75, 10.5 ns shorter everywhere, the means become about -0.25 / +0.03 / -2.2 % FS:
-typ and slow hold (-3.6 to +3.1, -3.8 to +3.8) and fast misses at -4.7 % FS. No Nmid holds all
-three: slow and fast need their means within 17 ns of each other, and they lie 22 ns apart,
+Every seed converged (gmin stepping). The discharge slope follows the unit current, now 0.93 /
+1.25 of the reference's share at slow / fast (notes/bias.md), so the voltage offsets (OTA,
+follower, comparator) cost 7 % more ns at slow and 20 % fewer at fast: sigma 1.26 and 1.35 at
+slow against 1.14 before, 0.83 and 0.87 at fast. The two cell versions' samples are not the same
+draws (the device list changed), and 30 samples scatter about 13 %. No Nmid holds all three
+corners: slow and fast need their means within about 16 ns of each other and lie 23 ns apart,
 t_cmp's 36.5 ns less the passives' 15.
 
 ## Rows on the cells as committed
