@@ -134,7 +134,7 @@ Every seed converged (gmin stepping). The discharge slope follows the unit curre
 follower, comparator) cost 7 % more ns at slow and 20 % fewer at fast: sigma 1.26 and 1.35 at
 slow against 1.14 before, 0.83 and 0.87 at fast. The two cell versions' samples are not the same
 draws (the device list changed), and 30 samples scatter about 13 %. No Nmid holds all three
-corners: slow and fast need their means within about 16 ns of each other and lie 23 ns apart,
+corners: slow and fast need their means within 13 to 16 ns of each other and lie 23 ns apart,
 t_cmp's 36.5 ns less the passives' 15.
 
 ## Rows on the cells as committed
