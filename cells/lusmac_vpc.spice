@@ -61,14 +61,32 @@ XPC nx nd ntail VDD sg13_lv_pmos w=1.6u l=0.3u
 * (1.5u/0.2u, 0.11 V at fast) left ny half-way in PHI1 at fast, just under the clamp
 XP4 ny nx VDD VDD sg13_lv_pmos w=0.6u l=0.3u
 XN10 ng0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=2         ; 2 units = 12.5 nA
-XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=2u m=2
-* In PHI1 the latch takes the answer as it stands at PHI1 falling. After a large negative
-* charge VC rises through VREF late in PHI1 (code -16 at 1000 ns: 0.3 us before the edge at
-* slow), and ny, falling at 12.5 nA, was still half-way: no PY at all. Six more units in PHI1
-* only make ny fall four times faster; the discharge and t_cmp do not see them. They sit on
-* the tail's filtered line, so their drain's swing stays off VBN
-XN25 ny PHI1 nk1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=1u           ; one device: half the drain on ny
+* Six more units in PHI1 only make ny fall four times faster; the discharge and t_cmp do
+* not see them. They sit on the tail's filtered line, so their drain's swing stays off VBN
+XN25 ny PHI1 nk1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XN26 nk1 vbnt VSS VSS sg13_lv_nmos w=0.5u l=4u m=6        ; 6 units, about 40 nA
+
+* LATE CROSSING
+* The latch takes the answer as it stands at PHI1 falling. After negative input pulses the
+* mid-scale sink alone brings VC up through VREF (about 70 mV/us), as late as 0.1 us before
+* the edge; with nx down at the tail and ny near VDD the comparator needed 200 ns to answer
+* and more to settle, so small widths came out as 0 (notes/vpc.md). Both aids act in PHI1
+* only; the tail is a current source, so neither adds supply current.
+* Lower clamp: a follower from VDD holds nx a few tens of mV under the gain stage's trip
+* while ny says below, instead of letting it fall to the tail
+XPLS nl phi1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; PHI1 only
+XNL nl ny nx VSS sg13_lv_nmos w=0.15u l=0.3u
+* Regeneration: once ny falls, about 0.1 uA into nx drives it to the upper clamp, so t_cmp
+* starts from the settled level. In PHI1 it holds an answer of above down to VC - VREF =
+* -17 / -21 / -27 mV (fast / slow / typ). Harmless: a held 'above' with VC ending under
+* VREF is discharged past VREF and cleared before PHI2 rises (no PY). Off while PHI2 is
+* high too: in the reset preamble (both high) the operating point otherwise settled on
+* 'above' or not at all
+XPR1 nr1 VSS VDD VDD sg13_lv_pmos w=0.15u l=20u           ; current limit
+XPR4 nr0 PHI2 nr1 VDD sg13_lv_pmos w=0.15u l=0.13u        ; away from nx: PHI2's edge kicked it
+XPR2 nr2 ny nr0 VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR3 nx phi1b nr2 VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * LOGIC
 * Q = VC above VREF, latched low at the first crossing after PHI1 falls: Q = nor(nyr, Qb),

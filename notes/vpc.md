@@ -12,33 +12,39 @@ PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
 - Comparator: NMOS pair 14u x 5u with VC on the diode side, PMOS mirror 4u x 2.5u, tail of
   72 unit bottoms under a cascode gated by VREF (XNT), a clamp PMOS from nx into the tail,
   gain stage 0.6u x 0.3u PMOS on a 2-unit sink, with 6 more units on it in PHI1 only.
+- Late crossing, in PHI1 only: a lower clamp on nx (NMOS follower from VDD, gate ny), so that
+  nx waits a few tens of mV under the gain stage's trip while the answer is below, and a
+  regeneration (PMOS from VDD into nx, gate ny, limited by a 0.15u x 20u device, off while
+  PHI2 is high) that drives nx to the upper clamp once ny falls. The tail is a current
+  source, so neither adds supply current; outside PHI1 both are off and the comparator is
+  the five-transistor one above.
 - Logic: two inverters, a NOR latch (set in PHI1, cleared at the first crossing), dis = Q
   and not PHI1, PY = PHI2 and Q through the output inverter.
 
 ## Figures per corner
 
-Schematic. bench/vpc_slope.sp through `signoff sim` with the bias and shifter of the
-project's snapshot (runs /tmp/lusmac/vpc/r_typ, r_slow, r_fast). The point names are the
+Schematic. bench/vpc_slope.sp through `signoff sim signoff/lusmac.toml vpc_slope` (runs
+/tmp/lusmac/vpc/slope_typ, slope_slow, slope_fast), input held at VCM. The point names are the
 nominal VC0 - VREF; the measured VC0 - VREF is in the row below them.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| slope_mv_per_ns | 0.2505 | 0.2288 | 0.2933 |
-| VC0 - VREF of the four points (mV) | 15.2 / 29.9 / 127.5 / 243.2 | 13.1 / 27.7 / 124.7 / 239.6 | 19.9 / 34.7 / 132.5 / 248.7 |
-| tcmp_15/30/130/250_ns | 81.97 / 81.91 / 81.65 / 81.73 | 89.65 / 89.73 / 89.44 / 89.37 | 53.22 / 53.05 / 53.00 / 52.91 |
-| tcmp_spread_ns | 0.32 | 0.36 | 0.31 |
-| py_15/30/130/250_ns | 44.6 / 104.6 / 497.1 / 956.7 | 51.8 / 117.4 / 543.4 / 1051 | 21.4 / 72.0 / 407.0 / 799.4 |
-| py_zero_ns (PY at VC0 = VREF) | -14.2 | -1.7 | -46.5 |
-| cvc_top_vs_bottom_pct | +0.34 | +2.19 | -0.66 |
-| vpc_vdd_ua | 0.797 | 0.724 | 1.165 |
+| slope_mv_per_ns | 0.2482 | 0.2270 | 0.2898 |
+| VC0 - VREF of the four points (mV) | 20.1 / 34.4 / 129.9 / 242.9 | 18.1 / 32.3 / 126.8 / 238.6 | 22.2 / 36.7 / 132.6 / 246.4 |
+| tcmp_15/30/130/250_ns | 81.10 / 81.16 / 80.97 / 81.01 | 86.97 / 87.10 / 87.01 / 87.07 | 53.69 / 53.70 / 53.45 / 53.46 |
+| tcmp_spread_ns | 0.19 | 0.12 | 0.25 |
+| py_zero_ns (PY at VC0 = VREF) | -10.1 | 4.8 | -44.2 |
+| cvc_top_vs_bottom_pct | +4.58 | +7.59 | +5.16 |
+| vpc_vdd_ua | 0.764 | 0.723 | 1.004 |
 | operating point | gmin stepping | gmin stepping | gmin stepping |
 
 cvc_top_vs_bottom_pct compares the time of two 40 mV windows of VC - VREF (220 to 180 mV
-against 55 to 15 mV), so it also holds any motion of VREF. The slow point at 250 mV gives
-PY over 1000 ns because the deck holds that PHI2 high for 1.4 us.
+against 55 to 15 mV), so it also holds any motion of VREF after the sampling edge. The slow
+point at 250 mV gives PY over 1000 ns because the deck holds that PHI2 high for 1.4 us.
 
 C(VC) from a scratch AC deck (not kept: VC brought out as a port, steering tied on, 1 kHz),
-same cells:
+with the cell before the late-crossing aids; the hold node, the pair and the discharge are
+unchanged since, and this deck was not rerun:
 
 | corner | 15 mV | 100 mV | 200 mV | 225 mV | 265 mV | change 15 to 265 mV |
 |---|---|---|---|---|---|---|
@@ -46,38 +52,32 @@ same cells:
 | slow | 1214.2 | 1200.1 | 1217.8 | 1245.2 | 1346.8 | 12 % (1.5 % up to 200 mV) |
 | fast | 1010.0 | 1006.7 | 1002.9 | 1002.2 | 1001.4 | 1.2 % |
 
-I_D against the unit, scratch DC deck (not kept: steering tied on, VC at VREF + 130 mV,
-units' drains at 0.3 V): I_D / (44 x one unit copy) = 0.9999 / 1.0006 / 0.9981 at typ /
-slow / fast, against 44 separate units 0.9999 / 1.0007 / 0.9979. I_D is 274.9 nA at typ and
-moves 0.02 % (typ) to 0.13 % (fast) from VC - VREF = 30 to 250 mV.
+I_D against the unit, scratch DC deck (not kept, same cell as the C(VC) deck: steering tied
+on, VC at VREF + 130 mV, units' drains at 0.3 V): I_D / (44 x one unit copy) = 0.9999 /
+1.0006 / 0.9981 at typ / slow / fast, against 44 separate units 0.9999 / 1.0007 / 0.9979. I_D
+is 274.9 nA at typ and moves 0.02 % (typ) to 0.13 % (fast) from VC - VREF = 30 to 250 mV.
 
-Whole neuron, bench/neuron.sp at typ with the snapshot's other cells and Nmid untouched
-(run /tmp/lusmac/vpc/neuron_typ): zero-weight PY 377 ns against 500 (about 2.7 more
-mid-scale units), +20 code-us 853 to 868 ns, so G = 23.8 ns per code-us; the -48 then +20
-recovery reads 15.2 ns and the deck converged by gmin stepping. err_pct 14.7 % FS, as
-expected before the retune.
+The slope follows cap_cmim and I_D follows the unit, so s x Cint / Iu is the same at every
+corner within about 1 %.
 
-For the whole-neuron retune: PY(VC0 = VREF) is -14 / -2 / -47 ns and the slope 0.2505 /
-0.2288 / 0.2933 mV/ns (typ / slow / fast, from the table). The slope follows cap_cmim and
-I_D follows the unit, so s x Cint / Iu is the same at every corner within about 1 %.
+Whole neuron, `signoff sim signoff/lusmac.toml neuron` with the vectors of bench/vectors.py
+(runs /tmp/lusmac/vpc/neuron_typ, neuron_slow, neuron_fast; synapse array extracted, other
+blocks schematic, Nmid 13.75 untouched), widths in ns:
 
-The table above is the first run of this cut, with the bench's input held at DUMP. With the
-cells of the sign-off run in README.md and the input held at VCM (`signoff sim signoff/lusmac.toml
-vpc_slope`, runs /tmp/lusmac/s7/VS_typ, VS_slow, VS_fast, not kept):
+| cycle | nominal | typ | slow | fast |
+|---|---|---|---|---|
+| 2, zero weights, pulses present | 500 | 498.1 | 478.4 | 497.0 |
+| 5, mid-scale, no pulses | 500 | 498.6 | 479.1 | 497.3 |
+| 11 to 16, codes (-6, -6, -8) | 30 / 40 / 50 / 60 / 70 / 80 | 20.4 / 29.1 / 39.0 / 48.5 / 57.9 / 67.3 | 2.1 / 11.3 / 22.5 / 32.8 / 42.7 / 52.5 | 0 / 0 / 9.2 / 19.4 / 29.8 / 39.6 |
+| 17, 18, near the top | 980 / 995 | 979.8 / 996.4 | 958.2 / 976.5 | 979.8 / 998.4 |
+| err_pct (% FS) | | 1.27 | 2.87 | 4.08 |
+| recovery_ns | | 0.81 | 1.79 | 0.00 |
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| slope_mv_per_ns | 0.2484 | 0.2274 | 0.2900 |
-| VC0 - VREF at the lowest point (mV) | 19.8 | 17.9 | 21.9 |
-| tcmp_15/30/130/250_ns | 83.53 / 83.41 / 83.16 / 83.17 | 90.77 / 90.77 / 90.55 / 90.59 | 54.15 / 54.01 / 53.88 / 53.90 |
-| tcmp_spread_ns | 0.37 | 0.22 | 0.27 |
-| py_zero_ns | -6.6 | 9.5 | -42.6 |
-| cvc_top_vs_bottom_pct | +4.50 | +7.28 | +5.07 |
-| vpc_vdd_ua | 0.764 | 0.724 | 1.005 |
-
-cvc_top_vs_bottom_pct rose from +0.3 / +2.2 / -0.7 % in the first run; the figure also holds
-any motion of VREF after the sampling edge, and the cause of the change was not looked for. The
-MAC bench's residuals, which would show such a bend, are 0.77 / 0.75 / 1.35 % FS (README.md).
+Cycles 11 to 16 step by 9.4 to 10.4 ns per 10 ns at every corner. At fast they sit about 40 ns
+under nominal; the cell before the aids gave the same there where it gave a width at all
+(cycle 16: 42.2 ns then, 39.6 now; run /tmp/base/neuron2_fast), so the shortfall is in the
+charge, not the comparator: at fast a source unit carries 5.8 % more than a sink unit
+(signoff/pending, unit_p_against_n), and these cycles sum -17 to -19 code-us.
 
 ## Offset
 
@@ -99,15 +99,30 @@ stage output crosses mid-supply), typical. Systematic trip +2.2 mV (the comparat
 `signoff sim ... vpc_trip --samples 30` at typical: sigma 0.91 mV (run
 /tmp/lusmac/vpc/trip_mc).
 
+The table is of the cell before the late-crossing aids, with PHI1 high. With them the
+comparator that ends PY (PHI1 low) is the same: a trip deck of the present cell (scratch, not
+kept: VC forced through a port, PHI1 low, PHI2 high, DC sweep in 10 uV steps, trip where ny
+crosses mid-supply) gives the systematic trip +2.29 / +2.29 / +4.58 mV (typ / slow / fast,
++2.29 mV at typ before), and 10 mV on a gate moves the trip by 0.235 mV (XP4), 0.238 mV
+(XN10), 0.005 mV (XN11) and under the 0.01 mV resolution for XNL, XPR3, XN23 and XP16, so the
+0.98 mV by hand stands. In PHI1 the regeneration gives the trip a hysteresis: up at +0.7 mV,
+down at -26.5 / -21.5 / -17.4 mV (typ / slow / fast).
+
 ## Currents at typical
 
 From bench/vpc_slope.sp with the VPC on its own supply source (scratch copy of the deck
-with averaging windows, typ): tail 0.483 uA (72 units; the bottoms sit at 0.26 V against
+with averaging windows, typ, the cell before the late-crossing aids): tail 0.483 uA (72 units; the bottoms sit at 0.26 V against
 the unit's 0.15 V, so they carry 7 % more), gain stage 12.5 nA while VC is below VREF, I_D
 0.275 uA steered (from VC while discharging, else from VDD). The VPC's VDD pin averages
 0.797 uA over the four points (0.50 uA while discharging, 0.78 uA in PHI1, 0.80 uA after
 the crossing). Comparator and gain stage 0.496 uA. The first cut drew 0.795 uA in the same
-deck, so the neuron's power should not move; the power bench was not run.
+deck. The present cell draws 0.764 uA over the four points (vpc_slope_typ above, the same
+figure as before the aids), and the power bench gives 7.891 uW at typ (run
+/tmp/lusmac/vpc/power_typ; 7.895 uW before the aids). The lower clamp alone costs current: in
+a deep 'below' the old comparator let nx fall to the tail and starved the tail by about
+0.1 uA, which the clamp keeps flowing: 7.908 uW with the clamp always on, 7.8955 uW with it
+gated to PHI1 (scratch power decks with earlier variants, /tmp/lusmac/vpc/scr/PWG2typ,
+PWG5typ), 7.891 uW for the present cell.
 
 ## Design failures
 
@@ -167,6 +182,38 @@ deck, so the neuron's power should not move; the power bench was not run.
   shift therefore comes from the pull-down's action in PHI1, not from the kick; its mechanism
   was not found. With the sink's gate tied off (device present, idle) the widths came out 5 to
   8 ns longer than before the change, from the switch's capacitance on ny.
+- **No PY for small widths after a late crossing (function 6 / 6 / 7 % FS).** With codes
+  (-6, -6, -8), the first two pulses 1000 ns and the third for nominal 30 to 80 ns, PY was 0
+  up to nominal 60 ns at typ and slow and 70 ns at fast (runs /tmp/base/neuron2_*). After the
+  pulses the mid-scale sink alone brings VC up through VREF at about 70 mV/us, here 110 to
+  230 ns before PHI1 falls, and the latch keeps the answer as it stands at that edge. While
+  VC was below VREF nx had fallen to the tail (0.31 V at typ, XN9 in triode), and near the
+  crossing only a few nA of imbalance are there to bring it back up past the gain stage's
+  trip; ny then falls at 52 nA from VDD to the first inverter's trip. A late-crossing block
+  deck (scratch: VPC, bias and shifter, VINT down to -32..-17 mV at 1.3 us and up at 70 mV/us
+  to +10..+25 mV at PHI1 falling) put the answer 200 ns (typ) and 216 to 254 ns (fast) after
+  the crossing. Where the answer came in time but late, nx had not reached the upper clamp
+  when the discharge took VC back through VREF, so t_cmp came out short (same deck). Fix: the
+  lower clamp and the regeneration (see the top; the attempts below); neuron.sp gives err_pct
+  1.27 / 2.87 / 4.08 % FS.
+- **Power-neutral extra pull-down on ny kicked the bias lines.** Taking 24 of the tail's 72
+  units onto ny in PHI1 (attempt 4 below) answered in 71 ns at every corner, but the units
+  rejoined the tail at PHI1 falling: vbnt moved 3.7 mV and VBN 0.4 mV, slope +2.0 % and
+  tcmp_spread 2.2 ns. Keeping them busy in PHI1 moved ny's 'above' level at the edge instead,
+  which reaches VBN through XN10: slope -1.9 %. Not used.
+- **Operating point latched 'above' with the regeneration.** In the reset preamble of the
+  whole-neuron decks PHI1 and PHI2 are both high and VC sits within 2 mV of VREF; the
+  regeneration made the point bistable, and ngspice settled on 'above' (typ, slow) or needed
+  source stepping (fast). Fix: the regeneration is off while PHI2 is high (XPR4); gmin
+  stepping at every corner, on 'below'.
+- **PHI2's edge on nx.** With XPR4 next to nx its gate overlap coupled PHI2's rise, 100 ns
+  after the sampling edge, into nx: tcmp_15 rose by 1.1 / 0.7 / 2.2 ns over the other points.
+  Fix: XPR4 at the top of the stack; tcmp_spread 0.19 / 0.12 / 0.25 ns.
+- **'Timestep too small' with a minimum first inverter.** A minimum-gate first inverter with
+  a long series NMOS (trip 0.53 / 0.65 / 0.84 V against about 0.43 V) sped the answer, but MAC
+  part 2 at typ stopped at 42.87 us on 'timestep too small' at IBIAS as the comparator cleared
+  after code 15; the same deck, run to 44 us, ran through with the long narrow inverter
+  (scratch /tmp/lusmac/vpc/scr/M0, Ma). Fix: the long narrow first inverter kept.
 - **Deck faults found on the way.** PHI1 rising at 16.1 us cut into the last point; the
   250 mV point clipped at slow; a point without PY took the next cycle's edge. Fixes: PHI1
   as a list of edges, the last PHI2 held 1.4 us, each point's PY rise checked against its own
@@ -184,16 +231,42 @@ Scratch copies of the cell under /tmp/lusmac/vpc (not kept), deck as bench/vpc_s
 | 4 | clamp gated by a PMOS diode stack, so the trip tracks the clamp at every corner | 64 / 73 / 56 | offset 2.4 mV by hand (the trip becomes a current threshold on the clamp and its bias) |
 | 5 | 14u x 5u pair, 4u x 2.5u mirror, 0.6u x 0.3u gain stage, 72 units (the cell) | 82 / 90 / 53 | offset 0.98 mV by hand, 0.91 mV over 30 samples |
 
+For the late crossing, scratch copies under /tmp/lusmac/vpc/scr (not kept). Answer delay: the
+late-crossing block deck (above), from VC crossing VREF to ny under the first inverter's trip.
+Neuron scratch deck: two lead-in cycles, then codes (-6, -6, -8) for nominal 30 to 80 ns and
+(-16, -2, 0) at (1000, 1000, 0) ns (nominal 50 ns), made like bench/stimulus.py's decks.
+
+| attempt | change | figures |
+|---|---|---|
+| 1 | none (the cell before) | delay 200 ns typ, 216 to 254 fast; neuron typ 0 up to nominal 60 |
+| 2 | lower clamp, NMOS 0.5u x 0.5u from VDD, gate ny | delay 160 ns, nx held at 0.70 to 0.78 V instead of 0.31 V; with 2u x 0.13u 194 ns (more capacitance on nx and ny) |
+| 3 | clamp 2 and 18 units on ny in PHI1 | delay 111 ns and settled t_cmp; power +30 nW with 12 units (7.924 uW) |
+| 4 | 24 of the tail's 72 units on ny in PHI1 (no added current) | 71 / 67 / 68 ns (typ / slow / fast), slope +2.0 % (see the failures); with the units fed from nt0 behind a PMOS as ny falls: slope clean, power 7.892 uW, but the pair's current stepped as ny fell, nx settled late and neuron typ 30 and 40 gave 0 |
+| 5 | clamp 0.15u x 0.3u, minimum first inverter, 6 units | neuron typ 9.4 / 23.6 / 41.8 / 53.8 / 64.3 / 74.2 (30 to 80); slow 0 for 30, 40 and (-16, -2, 0); power 7.908 uW, 7.8955 with the clamp in PHI1 only; the operating point at slow fell back to a transient one with the clamp always on |
+| 6 | clamp 0.6u x 0.3u | slow unchanged: with ny at VDD the follower's Vgs sets the level |
+| 7 | a quarter of the gain stage in PHI1 (trip about 45 mV lower) | delay about 80 ns at slow (neuron scratch), but nx at 0.75 V against the clamp's 1.0 V when the discharge crossed: t_cmp short, widths unchanged |
+| 8 | attempt 5 and the regeneration, ny's load cut (XN11 one device, XN25 0.15u) | neuron slow 1.2 / 10.9 / 21.8 / 31.9 / 41.9 / 51.7, typ 20.2 to 67.1, fast 10.8 from nominal 50; power 7.889 uW; without the clamp fast nominal 50 gave 0 |
+| 9 | attempt 8 with the long narrow first inverter, regeneration off while PHI2 is high (the cell) | see the figures above |
+
 ## Not met or open
 
 - **C(VC) at slow above 200 mV.** XN8 leaves saturation: +4 % at 225 mV (about the slow
   full-scale point) and +11 % at 265 mV. We estimate 5 ns of extra PY at the top of the slow
   range. A lower-Vsg mirror costs offset, a larger one t_cmp.
-- **t_cmp at slow is 89.7 ns and the comparator with gain stage draws 0.496 uA**, both at
-  their limits with no margin; a larger tail would trade one for the other.
-- **t_cmp spread over corners 53 to 90 ns** (the plan allows 10 ns). The gain stage's trip
-  follows the PMOS threshold, while nx before the crossing sits a fixed few nUT under VDD.
-  Attempt 4 cut the spread to 17 ns at 2.4 mV of offset.
+- **t_cmp at slow is 87.0 ns and the comparator with gain stage draws 0.496 uA**, both near
+  their limits; a larger tail would trade one for the other.
+- **t_cmp spread over corners 53.7 to 87.0 ns** (the plan allows 10 ns; 54.1 to 90.8 ns
+  before the late-crossing aids, whose smaller load on ny took 2.4 / 3.7 ns off at typ / slow).
+  The gain stage's trip follows the PMOS threshold, while nx before the crossing sits a fixed
+  few nUT under VDD. Attempt 4 of the first table cut the spread to 17 ns at 2.4 mV of offset.
+- **The smallest widths at slow.** A crossing under about 90 ns before PHI1 falls is still
+  answered late: nominal 30 ns gives 2.1 ns at slow (2.8 % FS, with the zero-weight width 22 ns
+  short there). The minimum first inverter (failures) would answer sooner.
+- **No late-crossing point in bench/vpc_slope.sp.** VC follows VINT through the shifter and
+  the sampling switch with a lag, so a steep ramp does not reach VC. At 70 mV/us, a point
+  ending near VC0 - VREF = 16 mV (block deck, scratch) gave no PY at fast with the old cell
+  and 19 ns with this one, but the same PY at typ with both; so close to its own PY = 0 at fast
+  it was left out. neuron.sp's cycles 11 to 16 show the fault at every corner.
 - **I_D mismatch 1.2 %** (threshold 1.19 %, width 0.24 %) against the 0.5 % asked: the
   stacks that meet it miss the tracking by 3 to 7 %.
 - **Tail current at fast 0.61 uA**: its bottoms sit above the unit's Vds, where the units at
