@@ -74,7 +74,7 @@ XRZ ccz VCMC VSS rppd w=0.5u l=48.1u                    ; 25 kohm
 XSW VINT PHI2 SUM VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * MID-SCALE SINK
-* Nmid = 11.75 units of the unit's own devices, set from the zero-weight width at the three
+* Nmid = 11.8 units of the unit's own devices, set from the zero-weight width at the three
 * corners with 30 samples (notes/integrator.md). Each whole unit is four unit bottoms in
 * series, m=4 at each position, under one unit cascode: 32 um2 at the unit's current
 * density, each position its own instance for the kit's width term. A stack carries 0.96
@@ -82,7 +82,9 @@ XSW VINT PHI2 SUM VSS sg13_lv_nmos w=0.15u l=0.13u
 * 0.14 V; at the bottoms' old Vds (VBN, 0.05 to 0.22 V) drain-induced lowering made it 0.92
 * to 0.99. The quarter is one stack of four bottoms under four cascodes in series, so its
 * cascode too runs at the unit's density. Whole units are set by adding or removing a group
-* XNMnn, quarters by adding or removing a stack XNQn (0 to 3).
+* XNMnn, quarters by adding or removing a stack XNQn (0 to 3). XNQ3 is 0.6u wide, a fifth
+* more than a quarter: the fine step, 0.2 % FS of zero-weight width per 0.1u; it leaves the
+* device list, and so the mismatch draws of the 30 samples, as they were
 XNM01K nmx VBNC m01d VSS sg13_lv_nmos w=0.5u l=2u
 XNM01B4 m01d VBN m01c VSS sg13_lv_nmos w=0.5u l=4u m=4
 XNM01B3 m01c VBN m01b VSS sg13_lv_nmos w=0.5u l=4u m=4
@@ -154,14 +156,14 @@ XNQ2B4 q2d VBN q2c VSS sg13_lv_nmos w=0.5u l=4u
 XNQ2B3 q2c VBN q2b VSS sg13_lv_nmos w=0.5u l=4u
 XNQ2B2 q2b VBN q2a VSS sg13_lv_nmos w=0.5u l=4u
 XNQ2B1 q2a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
-XNQ3K4 nmx VBNC q3k3 VSS sg13_lv_nmos w=0.5u l=2u
-XNQ3K3 q3k3 VBNC q3k2 VSS sg13_lv_nmos w=0.5u l=2u
-XNQ3K2 q3k2 VBNC q3k1 VSS sg13_lv_nmos w=0.5u l=2u
-XNQ3K1 q3k1 VBNC q3d VSS sg13_lv_nmos w=0.5u l=2u
-XNQ3B4 q3d VBN q3c VSS sg13_lv_nmos w=0.5u l=4u
-XNQ3B3 q3c VBN q3b VSS sg13_lv_nmos w=0.5u l=4u
-XNQ3B2 q3b VBN q3a VSS sg13_lv_nmos w=0.5u l=4u
-XNQ3B1 q3a VBN VSS VSS sg13_lv_nmos w=0.5u l=4u
+XNQ3K4 nmx VBNC q3k3 VSS sg13_lv_nmos w=0.6u l=2u
+XNQ3K3 q3k3 VBNC q3k2 VSS sg13_lv_nmos w=0.6u l=2u
+XNQ3K2 q3k2 VBNC q3k1 VSS sg13_lv_nmos w=0.6u l=2u
+XNQ3K1 q3k1 VBNC q3d VSS sg13_lv_nmos w=0.6u l=2u
+XNQ3B4 q3d VBN q3c VSS sg13_lv_nmos w=0.6u l=4u
+XNQ3B3 q3c VBN q3b VSS sg13_lv_nmos w=0.6u l=4u
+XNQ3B2 q3b VBN q3a VSS sg13_lv_nmos w=0.6u l=4u
+XNQ3B1 q3a VBN VSS VSS sg13_lv_nmos w=0.6u l=4u
 
 * MID-SCALE STEERING
 * none: the sink stays on SUM through reset and integration, so SUM sits I/Gm below VCM

@@ -8,26 +8,39 @@ XN1 phi1b PHI1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP1 phi1b PHI1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * HOLD CAPACITOR
-* with the comparator input and the wiring the node is 1.10 pF at typical, so 44 units
-* give 0.25 mV/ns
-XCD VC VSS cap_cmim w=25.55u l=25.55u
+* with the comparator input and the wiring the node is 1.09 pF at typical, so the 44
+* stacked units (263 nA) give 0.242 mV/ns, 25 ns of PY per code with the integrator
+XCD VC VSS cap_cmim w=25.25u l=25.25u
 
 * DISCHARGE
-* 44 unit bottoms, each at the unit's own drain voltage under unit cascodes, so I_D tracks
-* the unit over corners within 0.2 %. Series stacks of unit bottoms (more gate area for
-* the same current) ran 3 to 7 % low at typical and slow (see notes/vpc.md)
-* 11 instances of 4: 1.19 % of current sigma from the threshold term, 0.24 % from width
-XND0 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND1 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND2 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND3 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND4 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND5 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND6 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND7 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND8 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND9 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
-XND10 ndt VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=4
+* 44 units, each two unit bottoms in series, two at each position, under unit cascodes:
+* four times a unit's gate area for half its current sigma (0.6 % for I_D against 1.2 %
+* with single bottoms). The bias holds every bottom at 0.10 to 0.14 V, so a stack of two
+* carries 0.976 to 0.982 of a single unit over the corners and 1.010 to 1.012 of the
+* mid-scale sink's stacks of four (scratch DC deck, notes/vpc.md). 11 instances of 8 at
+* each position, for the kit's width term
+XNDA0 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA1 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA2 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA3 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA4 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA5 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA6 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA7 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA8 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA9 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDA10 nda VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB0 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB1 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB2 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB3 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB4 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB5 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB6 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB7 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB8 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB9 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
+XNDB10 ndt VBN nda VSS sg13_lv_nmos w=0.5u l=4u m=8
 XNDC ndc VBNC ndt VSS sg13_lv_nmos w=0.5u l=2u m=44      ; unit cascodes
 * The cascode drains would follow VC down the ramp and pull VBNC through their Cgd
 * (VBN moved 0.9 mV, I_D 2 to 3 %, within one discharge); a second cascode on VREF holds ndc
@@ -61,7 +74,10 @@ XPC nx nd ntail VDD sg13_lv_pmos w=1.6u l=0.3u
 * (1.5u/0.2u, 0.11 V at fast) left ny half-way in PHI1 at fast, just under the clamp
 XP4 ny nx VDD VDD sg13_lv_pmos w=0.6u l=0.3u
 XN10 ng0 VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=2         ; 2 units = 12.5 nA
-XN11 ny VBNC ng0 VSS sg13_lv_nmos w=0.5u l=1u           ; one device: half the drain on ny
+* XN11, gate on VDD, only stacks the sink. On the cascode line VBNC (the IBIAS pin) ny's
+* rail-to-rail swing at every decision kicked IBIAS through its Cgd, and ngspice stopped
+* there on 'timestep too small' (notes/vpc.md)
+XN11 ny VDD ng0 VSS sg13_lv_nmos w=0.5u l=1u            ; one device: half the drain on ny
 * Six more units in PHI1 only make ny fall four times faster; the discharge and t_cmp do
 * not see them. They sit on the tail's filtered line, so their drain's swing stays off VBN
 XN25 ny PHI1 nk1 VSS sg13_lv_nmos w=0.15u l=0.13u
