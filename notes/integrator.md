@@ -141,26 +141,37 @@ same amount; with t_cmp at 82 ns everywhere the five corners would lie within 49
 ## Zero-weight row, 30 samples
 
 `signoff sim signoff/lusmac.toml zero --corner C --samples 30` (seeds 1 to 30, extracted array);
-runs /tmp/lusmac/tmid/Z0_slow (cells of 44d39a8), Z2_C (the cells as committed) and Z1_C (Nmid 12
-and 23 OTA tail devices); % FS:
+% FS. Attempts, each a run of the three corners:
 
-| | mean | sigma | mean - 3 sigma | mean + 3 sigma |
-|---|---|---|---|---|
-| slow, before | -1.91 | 1.14 | -5.31 | +1.50 |
-| typ, as committed | -0.18 | 1.17 | -3.67 | +3.32 |
-| slow, as committed | +0.13 | 1.35 | -3.92 | +4.19 |
-| fast, as committed | -2.15 | 0.87 | -4.75 | +0.44 |
-| typ, Nmid 12 | +0.80 | 1.11 | -2.52 | +4.13 |
-| slow, Nmid 12 | +1.08 | 1.26 | -2.71 | +4.86 |
-| fast, Nmid 12 | -1.12 | 0.83 | -3.62 | +1.36 |
+| attempt | runs | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|
+| 0, cells of 44d39a8 (Nmid 13.75) | /tmp/lusmac/tmid/Z0_slow | slow | -1.91 | 1.14 | -5.31 | +1.50 |
+| 1, bias with bottoms at 0.10 to 0.14 V, sink on SUM, Nmid 11.75 | /tmp/lusmac/tmid/Z2_C | typ | -0.18 | 1.17 | -3.67 | +3.32 |
+| | | slow | +0.13 | 1.35 | -3.92 | +4.19 |
+| | | fast | -2.15 | 0.87 | -4.75 | +0.44 |
+| 2, as 1 with Nmid 12 and 23 OTA tail devices | /tmp/lusmac/tmid/Z1_C | typ | +0.80 | 1.11 | -2.52 | +4.13 |
+| | | slow | +1.08 | 1.26 | -2.71 | +4.86 |
+| | | fast | -1.12 | 0.83 | -3.62 | +1.36 |
+| 3, as 1 with the VPC's late-crossing aids and stacked discharge (notes/vpc.md) | /tmp/lusmac/zero/Z1_C | typ | -0.65 | 0.93 | -3.44 | +2.14 |
+| | | slow | -0.30 | 1.05 | -3.46 | +2.86 |
+| | | fast | -2.55 | 0.68 | -4.59 | -0.50 |
+| 4, as 3 with XN11 on VDD and XNQ3 0.6u (Nmid 11.8), the cells | /tmp/lusmac/zero/Z2_C | typ | +0.13 | 0.92 | -2.64 | +2.90 |
+| | | slow | +0.56 | 1.06 | -2.61 | +3.72 |
+| | | fast | -1.72 | 0.66 | -3.70 | +0.27 |
 
-Every seed converged (gmin stepping). The discharge slope follows the unit current, now 0.93 /
-1.25 of the reference's share at slow / fast (notes/bias.md), so the voltage offsets (OTA,
-follower, comparator) cost 7 % more ns at slow and 20 % fewer at fast: sigma 1.26 and 1.35 at
-slow against 1.14 before, 0.83 and 0.87 at fast. The two cell versions' samples are not the same
-draws (the device list changed), and 30 samples scatter about 13 %. No Nmid holds all three
-corners: slow and fast need their means within 13 to 16 ns of each other and lie 23 ns apart,
-t_cmp's 36.5 ns less the passives' 15.
+In attempt 3 one sample at typ (19) and one at fast (16) stopped on 'timestep too small' (29
+values there, notes/vpc.md); in attempt 4 every seed converged, by gmin stepping. Attempts 3
+and 4 have the same device list, so the same draws; attempts 1 and 2 draw differently from
+them and from each other, and 30 samples scatter about 13 % in sigma.
+
+The discharge slope follows the unit current, 0.93 / 1.25 of the reference's share at slow /
+fast (notes/bias.md), so the voltage offsets (OTA, follower, comparator) cost more ns at slow
+and fewer at fast. Slow and fast lie 22 ns apart (t_cmp's 35 ns less the passives' share), so
+the row holds only while sigma is small: in attempt 4 the bench's split (bench/post.py) gives
+the integrator part 6.6 / 7.6 / 4.9 ns and the comparator part 5.2 / 6.2 / 3.6 ns of sigma at
+typ / slow / fast, the follower 3.4 / 3.9 / 2.4 ns. Nmid 11.8 puts the margin at 0.28 % FS at
+slow (upper end) and 0.30 % FS at fast (lower end); XNQ3's width moves every corner's mean by
+about 0.2 % FS per 0.1u without a new draw.
 
 ## Rows on the cells as committed
 
@@ -277,11 +288,11 @@ mirror 0.35 mV; larger mirrors lower the n2 pole below the loop's 1.3 MHz crossi
 
 ## Open
 
-- The zero-weight width at fast rests on the VPC's t_cmp (53 ns against 82 at typ, above); with
-  it the row zero_weight cannot hold at all three corners with a sigma of 1.1 to 1.3 % FS.
+- The zero-weight width at fast rests on the VPC's t_cmp (60 ns against 88 at typ); the row
+  holds at all three corners only by 0.28 to 0.30 % FS (above), with sigma 0.66 to 1.06 % FS.
 - bench/noise.sp holds the integrator's PHI1 low so that the sink runs to DUMP and counts its
-  noise in bench/noise.py (MID_UNITS 13.75, 1.8 us); with the sink on SUM its noise is now in the
-  spectrum too, so that bench counts it twice. Not rerun.
+  noise in bench/noise.py (MID_UNITS 13.75, 1.8 us); with the sink on SUM (11.8 units, 1.9 us)
+  its noise is now in the spectrum too, so that bench counts it twice. Not rerun.
 - The model (model/lusmac_neuron.sv, bench/characterise.py) counts the mid-scale charge over
   PHI1's 1.8 us; the sink now integrates over 1.9 us, which the solved lag absorbs at zero weights.
 - OTA offset 1.38 mV against 1.2 mV.

@@ -4,14 +4,16 @@ The VPC samples VS onto VC during PHI1 and discharges VC with I_D = 44 units fro
 falling for as long as the comparator says VC is above VREF. PY = PHI2 and that answer, so
 PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
 
-- Hold node: cap_cmim 25.55 um square (0.98 pF) plus the comparator input and 20 fF of
-  wiring, 1.10 pF at typical.
-- Discharge: 44 unit bottoms (w0.5 l4 on VBN, 11 instances of m=4) under 44 unit cascodes
-  (w0.5 l2 on VBNC); a second cascode gated by VREF (XNK) holds the unit cascodes' drains
-  still; a PMOS steers the current onto VC, an NMOS onto VDD.
+- Hold node: cap_cmim 25.25 um square (0.96 pF) plus the comparator input and 20 fF of
+  wiring, 1.09 pF at typical.
+- Discharge: 44 units, each two unit bottoms in series with two at each position (w0.5 l4 on
+  VBN, 11 instances of m=8 at each of the two positions), under 44 unit cascodes (w0.5 l2 on
+  VBNC); a second cascode gated by VREF (XNK) holds the unit cascodes' drains still; a PMOS
+  steers the current onto VC, an NMOS onto VDD.
 - Comparator: NMOS pair 14u x 5u with VC on the diode side, PMOS mirror 4u x 2.5u, tail of
   72 unit bottoms under a cascode gated by VREF (XNT), a clamp PMOS from nx into the tail,
-  gain stage 0.6u x 0.3u PMOS on a 2-unit sink, with 6 more units on it in PHI1 only.
+  gain stage 0.6u x 0.3u PMOS on a 2-unit sink (its stacked top device XN11 gated by VDD),
+  with 6 more units on it in PHI1 only.
 - Late crossing, in PHI1 only: a lower clamp on nx (NMOS follower from VDD, gate ny), so that
   nx waits a few tens of mV under the gain stage's trip while the answer is below, and a
   regeneration (PMOS from VDD into nx, gate ny, limited by a 0.15u x 20u device, off while
@@ -23,20 +25,25 @@ PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
 
 ## Figures per corner
 
-Schematic. bench/vpc_slope.sp through `signoff sim signoff/lusmac.toml vpc_slope` (runs
-/tmp/lusmac/vpc/slope_typ, slope_slow, slope_fast), input held at VCM. The point names are the
-nominal VC0 - VREF; the measured VC0 - VREF is in the row below them.
+Schematic. bench/vpc_slope.sp through `signoff sim signoff/lusmac.toml vpc_slope` on the cells of
+48b3ff0 (runs /tmp/lusmac/zero/sl2_typ, sl2_slow, sl2_fast), input held at VCM. The point names
+are the nominal VC0 - VREF; the measured VC0 - VREF is in the row below them.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| slope_mv_per_ns | 0.2482 | 0.2270 | 0.2898 |
-| VC0 - VREF of the four points (mV) | 20.1 / 34.4 / 129.9 / 242.9 | 18.1 / 32.3 / 126.8 / 238.6 | 22.2 / 36.7 / 132.6 / 246.4 |
-| tcmp_15/30/130/250_ns | 81.10 / 81.16 / 80.97 / 81.01 | 86.97 / 87.10 / 87.01 / 87.07 | 53.69 / 53.70 / 53.45 / 53.46 |
-| tcmp_spread_ns | 0.19 | 0.12 | 0.25 |
-| py_zero_ns (PY at VC0 = VREF) | -10.1 | 4.8 | -44.2 |
-| cvc_top_vs_bottom_pct | +4.58 | +7.59 | +5.16 |
-| vpc_vdd_ua | 0.764 | 0.723 | 1.004 |
+| slope_mv_per_ns | 0.2423 | 0.2112 | 0.3370 |
+| VC0 - VREF of the four points (mV) | 20.1 / 34.5 / 130.0 / 243.0 | 18.2 / 32.5 / 127.2 / 239.0 | 21.9 / 36.3 / 131.8 / 245.1 |
+| tcmp_15/30/130/250_ns | 88.41 / 88.44 / 88.23 / 88.26 | 95.24 / 95.28 / 95.16 / 95.21 | 60.08 / 60.21 / 59.88 / 59.90 |
+| tcmp_spread_ns | 0.21 | 0.12 | 0.33 |
+| py_zero_ns (PY at VC0 = VREF) | -2.7 | 13.4 | -38.2 |
+| cvc_top_vs_bottom_pct | +4.63 | +5.66 | +5.43 |
+| vpc_vdd_ua | 0.765 | 0.699 | 1.102 |
 | operating point | gmin stepping | gmin stepping | gmin stepping |
+
+The slope follows the unit current, which the bias now gives as 0.98 / 0.93 / 1.25 of its
+reference's share at typ / slow / fast (notes/bias.md). With XN11's gate on VBNC, as before,
+the same deck gave the same slopes and t_cmp 81.5 / 88.7 / 52.4 ns (runs /tmp/lusmac/zero/sl_typ,
+sl_slow, sl_fast): XN11 on VDD adds 6.9 / 6.6 / 7.7 ns, as XN10's drain now follows ny up.
 
 cvc_top_vs_bottom_pct compares the time of two 40 mV windows of VC - VREF (220 to 180 mV
 against 55 to 15 mV), so it also holds any motion of VREF after the sampling edge. The slow
@@ -52,32 +59,37 @@ unchanged since, and this deck was not rerun:
 | slow | 1214.2 | 1200.1 | 1217.8 | 1245.2 | 1346.8 | 12 % (1.5 % up to 200 mV) |
 | fast | 1010.0 | 1006.7 | 1002.9 | 1002.2 | 1001.4 | 1.2 % |
 
-I_D against the unit, scratch DC deck (not kept, same cell as the C(VC) deck: steering tied
-on, VC at VREF + 130 mV, units' drains at 0.3 V): I_D / (44 x one unit copy) = 0.9999 /
-1.0006 / 0.9981 at typ / slow / fast, against 44 separate units 0.9999 / 1.0007 / 0.9979. I_D
-is 274.9 nA at typ and moves 0.02 % (typ) to 0.13 % (fast) from VC - VREF = 30 to 250 mV.
+I_D against the unit, scratch DC deck /tmp/lusmac/zero/dc/stk.sp (not kept: the bias cell from
+200 nA, each sink under unit cascodes at the unit's density, drains at 0.42 V): a stack of two
+bottoms carries 0.979 / 0.977 / 0.979 of a single bottom at typ / slow / fast, 0.976 at ff_wcs
+and 0.982 at ss_bcs; the mid-scale sink's stack of four carries 0.990 / 0.989 / 0.990 / 0.988 /
+0.991 of a stack of two. The zero-weight width goes with the ratio of the two sinks, so it moves
+0.3 % over those corners (0.8 % against single bottoms). The earlier deck of the single-bottom
+discharge (steering tied on, VC at VREF + 130 mV) gave I_D / (44 x one unit copy) = 0.9999 /
+1.0006 / 0.9981 and moved 0.02 % (typ) to 0.13 % (fast) from VC - VREF = 30 to 250 mV; it was
+not rerun on the stacks.
 
 The slope follows cap_cmim and I_D follows the unit, so s x Cint / Iu is the same at every
 corner within about 1 %.
 
-Whole neuron, `signoff sim signoff/lusmac.toml neuron` with the vectors of bench/vectors.py
-(runs /tmp/lusmac/vpc/neuron_typ, neuron_slow, neuron_fast; synapse array extracted, other
-blocks schematic, Nmid 13.75 untouched), widths in ns:
+Whole neuron, `signoff sim signoff/lusmac.toml neuron` with the vectors of bench/vectors.py on the
+cells of 48b3ff0 (runs /tmp/lusmac/zero/neuron_typ, /tmp/lusmac/v2/neuron_slow, neuron_fast;
+synapse array extracted, other blocks schematic), widths in ns:
 
 | cycle | nominal | typ | slow | fast |
 |---|---|---|---|---|
-| 2, zero weights, pulses present | 500 | 498.1 | 478.4 | 497.0 |
-| 5, mid-scale, no pulses | 500 | 498.6 | 479.1 | 497.3 |
-| 11 to 16, codes (-6, -6, -8) | 30 / 40 / 50 / 60 / 70 / 80 | 20.4 / 29.1 / 39.0 / 48.5 / 57.9 / 67.3 | 2.1 / 11.3 / 22.5 / 32.8 / 42.7 / 52.5 | 0 / 0 / 9.2 / 19.4 / 29.8 / 39.6 |
-| 17, 18, near the top | 980 / 995 | 979.8 / 996.4 | 958.2 / 976.5 | 979.8 / 998.4 |
-| err_pct (% FS) | | 1.27 | 2.87 | 4.08 |
-| recovery_ns | | 0.81 | 1.79 | 0.00 |
+| 2, zero weights, pulses present | 500 | 500.3 | 503.9 | 482.3 |
+| 5, mid-scale, no pulses | 500 | 500.6 | 504.2 | 482.6 |
+| 11 to 16, codes (-6, -6, -8) | 30 / 40 / 50 / 60 / 70 / 80 | 33.9 / 43.2 / 53.3 / 63.0 / 72.7 / 82.3 | 39.2 / 49.0 / 59.2 / 69.1 / 78.9 / 88.6 | 9.6 / 19.4 / 29.9 / 39.9 / 49.5 / 59.0 |
+| 17, 18, near the top | 980 / 995 | 981.1 / 997.0 | 982.5 / 998.1 | 965.4 / 981.7 |
+| err_pct (% FS) | | 1.07 | 1.47 | 2.10 |
+| recovery_ns | | 0.00 | 0.00 | 1.91 |
 
-Cycles 11 to 16 step by 9.4 to 10.4 ns per 10 ns at every corner. At fast they sit about 40 ns
-under nominal; the cell before the aids gave the same there where it gave a width at all
-(cycle 16: 42.2 ns then, 39.6 now; run /tmp/base/neuron2_fast), so the shortfall is in the
-charge, not the comparator: at fast a source unit carries 5.8 % more than a sink unit
-(signoff/pending, unit_p_against_n), and these cycles sum -17 to -19 code-us.
+Cycles 11 to 16 step by 9.5 to 10.5 ns per 10 ns at every corner and sit where the zero-weight
+width of the same corner puts them: 4 to 9 ns over nominal at typ and slow, 20 ns under at
+fast, where the zero-weight width is 18 ns short (t_cmp, notes/integrator.md). With the cell
+before the late-crossing aids they gave 0 ns up to nominal 60 ns at typ and slow and 70 ns at
+fast (runs /tmp/base/neuron2_*).
 
 ## Offset
 
@@ -116,9 +128,10 @@ the unit's 0.15 V, so they carry 7 % more), gain stage 12.5 nA while VC is below
 0.275 uA steered (from VC while discharging, else from VDD). The VPC's VDD pin averages
 0.797 uA over the four points (0.50 uA while discharging, 0.78 uA in PHI1, 0.80 uA after
 the crossing). Comparator and gain stage 0.496 uA. The first cut drew 0.795 uA in the same
-deck. The present cell draws 0.764 uA over the four points (vpc_slope_typ above, the same
-figure as before the aids), and the power bench gives 7.891 uW at typ (run
-/tmp/lusmac/vpc/power_typ; 7.895 uW before the aids). The lower clamp alone costs current: in
+deck. The present cell draws 0.765 uA over the four points (vpc_slope typ above), and the power
+bench gives 7.601 uW at typ with the present bias (run /tmp/lusmac/v2/power_typ); on the bias
+before it, 7.891 uW with the aids and 7.895 uW without (run /tmp/lusmac/vpc/power_typ). The lower
+clamp alone costs current: in
 a deep 'below' the old comparator let nx fall to the tail and starved the tail by about
 0.1 uA, which the clamp keeps flowing: 7.908 uW with the clamp always on, 7.8955 uW with it
 gated to PHI1 (scratch power decks with earlier variants, /tmp/lusmac/vpc/scr/PWG2typ,
@@ -149,8 +162,32 @@ PWG5typ), 7.891 uW for the present cell.
   series), 0.962 / 0.927 / 0.988 (3) and 0.958 / 0.919 / 0.987 (4) at typ / slow / fast
   (scratch DC deck). We read it as drain-induced lowering of the unit bottom's threshold at
   its Vds = VBN, which the stacked bottoms at lower Vds lack; it is largest at slow, where
-  VBN is highest. Fix: 44 single-height units, which track within 0.2 %, at
-  1.2 % of current sigma instead of 0.44 %.
+  VBN is highest. Fix then: 44 single-height units, which track within 0.2 %, at
+  1.2 % of current sigma instead of 0.44 %. The bias now holds every bottom at 0.10 to
+  0.14 V (notes/bias.md), and stacks track again (next item).
+- **The discharge current set most of the zero-weight spread.** With the bias and mid-scale
+  sink flat over corners, the zero-weight row over 30 samples (Nmid 11.75, runs
+  /tmp/lusmac/tmid/Z2_*) had sigma 1.17 / 1.35 / 0.87 % FS at typ / slow / fast and
+  missed at slow and fast. The bench's split gave its integrator part (the sampled voltage
+  over the fitted slope) three quarters of the variance: 9.9 / 11.5 / 7.5 ns. A mismatch
+  common to every unit (the bias's own) moves the mid-scale charge and the slope alike and
+  cancels there; the discharge against the mid-scale sink does not, and the 44 single
+  bottoms' 1.2 % of I_D sigma is 6.3 ns of a 526 ns integrator part. Fix: each unit two
+  bottoms in series, two at each position, four times the gate area; the hold capacitor
+  25.25 um square for the stacks' 0.979 of a unit. Same seeds, runs /tmp/lusmac/zero/Z1_*:
+  integrator part 6.6 / 7.6 / 5.0 ns, sigma 0.93 / 1.05 / 0.68 % FS. The fitted slope's own
+  sigma stayed 1.65 % at typ: it is the common part.
+- **'Timestep too small' at IBIAS at the comparator's decision.** With the bias whose N
+  cascode line is the IBIAS pin (notes/bias.md) and the late-crossing cell, ngspice stopped
+  with "trouble with node ibias" in the neuron bench at typ (45.05 us), MAC part 2 at typ
+  (48.44 us) and zero-weight samples 19 (typ) and 16 (fast) at 3.47 us, each time as ny rose
+  through the first inverter's trip at the end of a discharge. Scratch copies of sample 19
+  (/tmp/lusmac/zero/rep, not kept): as is it stopped, and also with VC's wiring at 20.01 fF,
+  and with the lower clamp and the regeneration stack reordered; it ran through with XRB as
+  an ideal resistor, with trapezoidal integration, with XN11's gate behind an RC, and with
+  XN11's gate on VDD. XN11's Cgd carried ny's rail-to-rail step onto IBIAS, whose rppd
+  resistor then failed to converge. Fix: XN11's gate on VDD; t_cmp rises 7 ns at every
+  corner, and the failing decks and all 90 zero-weight samples run through.
 - **Operating point with VC floating.** With PHI1 low the sampled node has no DC path, and
   the loop through the discharge let the solver wander; fast needed source stepping. Fix:
   the discharge latch (it opens the loop) and a deck that starts in PHI1.
@@ -253,12 +290,17 @@ Neuron scratch deck: two lead-in cycles, then codes (-6, -6, -8) for nominal 30 
 - **C(VC) at slow above 200 mV.** XN8 leaves saturation: +4 % at 225 mV (about the slow
   full-scale point) and +11 % at 265 mV. We estimate 5 ns of extra PY at the top of the slow
   range. A lower-Vsg mirror costs offset, a larger one t_cmp.
-- **t_cmp at slow is 87.0 ns and the comparator with gain stage draws 0.496 uA**, both near
+- **t_cmp at slow is 95.2 ns and the comparator with gain stage draws 0.496 uA**, both near
   their limits; a larger tail would trade one for the other.
-- **t_cmp spread over corners 53.7 to 87.0 ns** (the plan allows 10 ns; 54.1 to 90.8 ns
-  before the late-crossing aids, whose smaller load on ny took 2.4 / 3.7 ns off at typ / slow).
-  The gain stage's trip follows the PMOS threshold, while nx before the crossing sits a fixed
-  few nUT under VDD. Attempt 4 of the first table cut the spread to 17 ns at 2.4 mV of offset.
+- **t_cmp spread over corners 60.1 to 95.2 ns** (the plan allows 10 ns; 53.7 to 87.0 ns with
+  XN11 on VBNC, 54.1 to 90.8 ns before the late-crossing aids). The gain stage's trip follows
+  the PMOS threshold, while nx before the crossing sits a fixed few nUT under VDD. Attempt 4
+  of the first table cut the spread to 17 ns at 2.4 mV of offset. The zero-weight row holds
+  at all three corners with it (notes/integrator.md), by 0.28 % FS at slow and 0.30 at fast.
+- **Floating stack nodes above VDD.** With PHI1 low and PHI2 high the regeneration's inner
+  nodes (nr0, nr2) and the lower clamp's nl float, and ny's rise lifts them to 1.3 to 1.4 V
+  at typ (scratch copies of the zero deck): the PMOS junctions to the well at VDD are then
+  0.1 to 0.2 V forward. Not mended.
 - **The smallest widths at slow.** A crossing under about 90 ns before PHI1 falls is still
   answered late: nominal 30 ns gives 2.1 ns at slow (2.8 % FS, with the zero-weight width 22 ns
   short there). The minimum first inverter (failures) would answer sooner.
@@ -267,8 +309,9 @@ Neuron scratch deck: two lead-in cycles, then codes (-6, -6, -8) for nominal 30 
   ending near VC0 - VREF = 16 mV (block deck, scratch) gave no PY at fast with the old cell
   and 19 ns with this one, but the same PY at typ with both; so close to its own PY = 0 at fast
   it was left out. neuron.sp's cycles 11 to 16 show the fault at every corner.
-- **I_D mismatch 1.2 %** (threshold 1.19 %, width 0.24 %) against the 0.5 % asked: the
-  stacks that meet it miss the tracking by 3 to 7 %.
+- **I_D mismatch about 0.6 %** by area from the single bottoms' 1.2 % (not simulated on its
+  own) against the 0.5 % asked; stacks of four at two a position would meet it, at twice
+  the gate area on VBN again.
 - **Tail current at fast 0.61 uA**: its bottoms sit above the unit's Vds, where the units at
   fast (VBN 53 mV) are still in their linear region.
 - **Offset 0.98 mV by hand against 1.0 mV**, no margin.
