@@ -196,12 +196,24 @@ Findings
      - bench/ota_loop.sp, signoff sim on 7ad5856
      - 77.5 / 82.4 / 70.6 deg
 
-   * - D13 ends 5.9 % FS off at ff_wcs
+   * - D14 ends 5.9 % FS off at ff_wcs
      - P unit 5.9 % above N at fast; mid-scale lag follows cap_cmim
      - high
      - cascoded VBP copy; mid-scale sink always on SUM
      - ends bench
      - P within 0.21 % of N (notes/bias.md)
+   * - D15 a late crossing still gives no PY
+     - codes (-6, -6, -8), nominal 30 to 80 ns: 0 ns up to 60 ns (70 at fast)
+     - high
+     - in PHI1, a lower clamp and a current-limited regeneration on nx; XN11's gate on VDD (it kicked IBIAS: timestep too small)
+     - neuron bench, cycles 11 to 16
+     - FIGURES_D15
+   * - D16 zero_weight missed at slow and fast
+     - 30 samples: -3.92 to +4.19 (slow), -4.75 to +0.44 (fast) % FS
+     - high
+     - discharge units as stacked bottoms (I_D sigma halved), Nmid 11.8
+     - zero bench, 30 samples at each corner
+     - FIGURES_D16
 
 CI time
 -------

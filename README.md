@@ -11,7 +11,7 @@ analog is stored, so nothing decays and nothing needs refresh.
  PX0,W0[4:0] --> decode --+                 +-------------- integrator ---------+
  PX1,W1[4:0] --> decode --+--> unit array --+ SUM --[OTA]-- VINT --> shifter --> VS --> VPC --> PY
  PX2,W2[4:0] --> decode --+    (3 x 16)     |   Cint = 1 pF, reset on PHI2      |    sample on PHI1,
-                                  DUMP <----+   mid-scale sink on PHI1          |    discharge while PY
+                                  DUMP <----+   mid-scale sink, 11.8 units      |    discharge while PY
  IBIAS --> bias: VBN, VBP, VBPC, VCM, DUMP anchor                 VCM --> replica --> VREF
 ```
 

@@ -46,9 +46,14 @@ The cycle is 3.0 us long. Times are from the cycle's start.
 | PHI2 falls | 3.00 us | end of the cycle |
 
 PHI1 and PHI2 must not overlap. The benches start with PHI2 high, so that the integrator is in
-reset, and run one lead-in cycle before the first measured one. After the supply ramp PY settles
-within 0.5 % FS in at most two cycles (row startup). The update logic's 20 MHz clock has its edges
-12.5 ns off the PHI edges.
+reset, and run one lead-in cycle before the first measured one. After a 10 us supply ramp from 0 V,
+with the 200 nA bias current applied from the start of the ramp, PY settles within 0.5 % FS in at
+most two cycles (row startup, bench/startup.sp). A faster ramp, or a bias current that rises with
+the supply, fails that row: after a 50 ns ramp PY had not settled within six cycles at typ and
+slow and took three at fast; with the bias current rising with the supply over the 10 us ramp it
+took three cycles at typ, had not settled within six at slow and took one at fast (scratch copies
+of bench/startup.sp on the cells of 48b3ff0, synapse array extracted). The update logic's 20 MHz
+clock has its edges 12.5 ns off the PHI edges.
 
 ## Operating conditions
 

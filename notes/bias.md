@@ -81,6 +81,20 @@ them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
   reached at 9.3 us of the ramp; the P start then kicked VBN by 3 mV. Fix: VBP from a single
   diode (up at 0.6 V), VBPC from its own stack. Slow, scratch with gate-load VPC: VBN 0.13 to
   0.08 %, VCM 0.40 to 0.06 mV.
+- **'Timestep too small' at IBIAS.** With XRB as one 1250 um rppd, ngspice stopped with "trouble
+  with node ibias" at some comparator decisions: the neuron bench at ff_low_cold (6.65 us, a
+  crossings run on the cells of 5a0db18), and, before XN11's gate went to VDD (notes/vpc.md),
+  the neuron and MAC benches at typ and two zero-weight samples. IBIAS is fed by the ideal bench
+  source, so XRB alone sets its DC. Scratch copies of the ff_low_cold deck (/tmp/lusmac/zero/rep2,
+  not kept): as is it stopped; it ran through with XRB as an ideal resistor, with 0.5 pF of
+  cap_cmim or 1 pF of wiring on IBIAS, and with XRB in two 625 um segments; the two segments also
+  took zero samples 19 (typ) and 16 (fast) through with XN11 still on VBNC. XRB in two segments,
+  as a meander is drawn anyway, was then tried on the cells: it adds an instance, so every
+  mismatch draw after the bias changes, and the zero-weight row's 30 samples (runs
+  /tmp/lusmac/zero/Z3_C) held at slow (-2.79 to +3.18 % FS) and fast (-3.78 to -0.03) but typ
+  sample 30 reached its operating point only by the transient fallback. Not taken in this cut:
+  XRB stays one segment, XN11's gate on VDD cures the sign-off corners' decks (notes/vpc.md),
+  and the ff_low_cold neuron deck stays open in signoff/pending (ibias_timestep).
 - **Operating points by the transient fallback.** The loop decks with the snapshot VPC at slow
   and fast; the VPC loads neither VCM nor DUMP, so vcm_loop.sp and dump_loop.sp leave it out. No
   owned deck falls back now at any corner.
@@ -231,3 +245,13 @@ array). bench/power.sp at typ, extracted array: 7.81 uW (7.57 with the schematic
   current (XPZ w1 l1), 68.9 / 71.2 / 72.0. Fix: XPZ w1 l1, about 25 nA more from VBP. With it
   every crossing and corner gives 68.9 deg or more (slow 73.7, fast 72.3; ss_high_cold 73.3,
   ss_low_hot 74.2, ff_low_hot 72.1, ff_wcs 75.4).
+- **No loop left at ff_wcs in the source state** (`make crossings` on the cells of 5a0db18, run
+  build/crossings/dump_loop-ff_wcs): loop gain at 1 kHz 7.5 idle, 20.7 all-sink, 0.57
+  all-source, so the bench finds no crossing there and fails. The operating point (scratch
+  deck /tmp/lusmac/zero/dl/op.sp, not kept) puts the shunt's gate G7 at 0.18 V idle and 0.14 V
+  with all sources on SUM, well under threshold at 85 C: with the P copies now within 0.21 %
+  of the N ones (earlier 5.8 % above them at fast), XP6 leaves the shunt almost nothing once
+  the 48 sinks take their share from DUMP. The VCM buffer's shunt gate G9 sits at 0.14 V there
+  too, and vcm_loop reads 113.9 deg at a loop gain of 2.2 at 1 kHz. Not mended; open in
+  signoff/pending (dump_anchor_ff_wcs). The other five crossings give 68.8 deg or more for the
+  DUMP anchor and 67.6 deg or more for the VCM buffer in the same run.

@@ -36,20 +36,22 @@ Figures, one column a crossing:
 | bench: figures | ss_high_cold | ss_low_hot | ff_low_hot | ff_low_cold | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | array | 0.0546 / 6.24 | 0.0426 / 6.26 | 0.425 / 6.82 | 0.038 / 6.26 | 0.0232 / 6.22 | 0.615 / 6.88 |
-| shifter_op | 0.997 / 0.425 / 0.176 | 0.997 / 0.269 / 0.0357 | 0.997 / 0.369 / 0.12 | 0.997 / 0.287 / 0.0437 | 0.996 / 0.185 / 0.00293 | 0.998 / 0.608 / 0.359 |
-| ota_loop | 83.1 | 79.8 | 70.4 | 73.2 | 73.3 | 80.0 |
-| vcm_loop | 70.4 | 71.6 | 72.6 | 69.5 | 67.2 | 87.2 |
-| dump_loop | 75.4 / 73.3 / 76.0 | 76.3 / 74.2 / 77.3 | 74.9 / 72.1 / 77.1 | 74.3 / 68.9 / 77.5 | 73.5 / 71.2 / 74.3 | 79.7 / 75.4 / 94.7 |
-| vpc_slope | 0.229 / 19.2 / 94.5 / 94.2 | 0.227 / 18.8 / 84.1 / 83.8 | 0.289 / 20.7 / 51.4 / 51.2 | 0.273 / 19.9 / 75.2 / 74.8 | 0.273 / 18.2 / 89.5 / 89.2 | 0.244 / 21.4 / 54.2 / 54 |
-| bias_start | 0.48 / 0.42 / 0.21 / 0.92 / 1.42 / 0.37 / 0.20 | 0.26 / 0.44 / 1.68 / 0.30 / 1.75 / 0.52 / 0.89 | 0.05 / 0.15 / 0.85 / 0.05 / 0.81 / 0.19 / 0.35 | 0.19 / 0.10 / 0.31 / 0.39 / 0.86 / 0.02 / 0.22 | 0.51 / 0.45 / 0.33 / 0.95 / 0.85 / 0.38 / 0.02 | 0.11 / 0.23 / 1.16 / 0.14 / 1.28 / 0.30 / 0.57 |
-| bias_start | 5.05 / 8.74 | 6.17 / 8.84 | 2.57 / 3.94 | 2.50 / 4.11 | 2.50 / 4.71 | 4.70 / 7.48 |
-| neuron | 2.50 / 9.64 / 15.11 | 1.46 / 4.57 / 7.24 | 1.29 / 1.41 / 4.27 | 0.85 / 0.00 / 8.12 | 0.62 / 4.98 / 12.50 | 3.65 / 1.42 / 6.22 |
+| shifter_op | 0.997 / 0.427 / 0.178 | 0.997 / 0.269 / 0.0361 | 0.997 / 0.365 / 0.116 | 0.997 / 0.288 / 0.0443 | 0.996 / 0.188 / 0.00318 | 0.998 / 0.603 / 0.354 |
+| ota_loop | 82.7 | 79.8 | 70.7 | 73.5 | 73.4 | 81.8 |
+| vcm_loop | 70.6 | 71.7 | 74.6 | 69.7 | 67.6 | 113.9 (loop gain 2.2 at 1 kHz) |
+| dump_loop | 75.2 / 73.2 / 76.6 | 76.1 / 74.2 / 77.6 | 74.8 / 72.5 / 81.0 | 73.3 / 68.8 / 77.8 | 73.4 / 71.0 / 75.0 | fails: loop gain 0.57 at 1 kHz in the source state, no crossing |
+| vpc_slope | 0.212 / 19.6 / 100.0 / 99.8 | 0.223 / 19.1 / 90.3 / 90.4 | 0.336 / 20.6 / 57.8 / 57.7 | 0.269 / 20.2 / 79.3 / 79.1 | 0.249 / 18.6 / 94.4 / 94.4 | 0.287 / 21.4 / 60.9 / 60.6 |
+| bias_start (earlier run) | 0.48 / 0.42 / 0.21 / 0.92 / 1.42 / 0.37 / 0.20 | 0.26 / 0.44 / 1.68 / 0.30 / 1.75 / 0.52 / 0.89 | 0.05 / 0.15 / 0.85 / 0.05 / 0.81 / 0.19 / 0.35 | 0.19 / 0.10 / 0.31 / 0.39 / 0.86 / 0.02 / 0.22 | 0.51 / 0.45 / 0.33 / 0.95 / 0.85 / 0.38 / 0.02 | 0.11 / 0.23 / 1.16 / 0.14 / 1.28 / 0.30 / 0.57 |
+| bias_start (earlier run) | 5.05 / 8.74 | 6.17 / 8.84 | 2.57 / 3.94 | 2.50 / 4.11 | 2.50 / 4.71 | 4.70 / 7.48 |
+| neuron | 2.01 / 0.00 / 4.50 | 0.59 / 0.76 / 3.83 | 3.00 / 2.37 / 2.73 | 0.46 / 2.83 / 3.25 | 2.49 / 0.00 / 2.58 | 3.12 / 0.16 / 4.07 |
+| ends | 1.35 | 0.50 | 2.49 | 0.47 | 1.80 | 3.27 |
 
-The vpc_slope row is from a second run of that bench alone, after its input was referred to VCM
-(below); the dump_loop row is from the cells with the DUMP anchor's repaired zero (below). The
-ota_loop and vcm_loop rows are from runs of those benches alone on commit 7ad5856 (ota_loop.sp
-broken at the OTA's output, 25 kohm zero with the OTA's compensation capacitor: notes/integrator.md;
-runs /tmp/lusmac/integ/runs/xall, not kept).
+All rows but bias_start are from `make crossings JOBS=5` on the cells of 5a0db18, the present
+cells (run folder build/crossings of that tree, not kept). The neuron bench at ff_low_cold stopped there on 'timestep too small' at IBIAS (6.65 us, open:
+signoff/pending, ibias_timestep); its row is from a run of that bench alone with XRB in two
+segments (`signoff sim crossings/lusmac_crossings.toml neuron --corner ff_low_cold`, run
+/tmp/lusmac/zero/x_neuron_ffc, not kept; notes/bias.md), not the present cells. The bias_start rows are of the run
+before, on the cells of 7ad5856, and were not recomputed from this run's raw figures.
 
 ## What the crossings showed
 
@@ -80,13 +82,15 @@ runs /tmp/lusmac/integ/runs/xall, not kept).
   | ff_low_hot | 3.30 | not run | | not run |
   | ff_low_cold | 1.19 | not run | | not run |
 
-  At ff_wcs the ends bench now reads mid-scale 463.7 ns, +15 842.3, -16 56.5, -8/-8 54.8, -16 at
-  500 ns 262.6 ns: 25.2 and 25.4 ns per code-us above and below zero, the error now mostly the zero-weight
-  width's (Nmid 11.75, t_cmp 55 ns there). The neuron bench's near-bottom cycles give 0 ns for
+  At ff_wcs the ends bench then read mid-scale 463.7 ns, +15 842.3, -16 56.5, -8/-8 54.8, -16 at
+  500 ns 262.6 ns: 25.2 and 25.4 ns per code-us above and below zero, the error then mostly the zero-weight
+  width's (Nmid 11.75, t_cmp 55 ns there). The neuron bench's near-bottom cycles gave 0 ns for
   nominal 30 to 60 ns at ff_wcs and 30, 40 ns at ss_bcs, the converter's fault that the
   sign-off corners show too. The OTA's margin at ff_wcs fell from 60.7 deg: every P current, the
   OTA's tail with them, runs 28 % above the reference's share there since the bias holds the
   unit bottoms saturated (notes/bias.md); the crossings are not rows of the sign-off.
+  On the present cells (table above) ends gives 3.27 % FS at ff_wcs and at most 2.49 % FS at
+  the other crossings, and the neuron bench, near-bottom cycles included, 3.12 % FS at ff_wcs.
 
 - **DUMP anchor under 60 deg (mended).** The first run, on the cells before the fix, gave the
   all-sink state 58.9 deg at ff_low_cold and 59.1 deg at ss_bcs. Three attempts and the fix are

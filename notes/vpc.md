@@ -187,7 +187,8 @@ PWG5typ), 7.891 uW for the present cell.
   an ideal resistor, with trapezoidal integration, with XN11's gate behind an RC, and with
   XN11's gate on VDD. XN11's Cgd carried ny's rail-to-rail step onto IBIAS, whose rppd
   resistor then failed to converge. Fix: XN11's gate on VDD; t_cmp rises 7 ns at every
-  corner, and the failing decks and all 90 zero-weight samples run through.
+  corner, and the failing decks and all 90 zero-weight samples run through. The neuron deck
+  at the crossing ff_low_cold still stops there (notes/bias.md; signoff/pending, ibias_timestep).
 - **Operating point with VC floating.** With PHI1 low the sampled node has no DC path, and
   the loop through the discharge let the solver wander; fast needed source stepping. Fix:
   the discharge latch (it opens the loop) and a deck that starts in PHI1.
