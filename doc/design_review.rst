@@ -207,13 +207,13 @@ Findings
      - high
      - in PHI1, a lower clamp and a current-limited regeneration on nx; XN11's gate on VDD (it kicked IBIAS: timestep too small)
      - neuron bench, cycles 11 to 16
-     - FIGURES_D15
+     - signoff sim neuron on 48b3ff0: cycles 11 to 16 give 33.9 to 82.3 / 39.2 to 88.6 / 9.6 to 59.0 ns; function 1.07 / 1.47 / 2.10 % FS (notes/vpc.md)
    * - D16 zero_weight missed at slow and fast
      - 30 samples: -3.92 to +4.19 (slow), -4.75 to +0.44 (fast) % FS
      - high
      - discharge units as stacked bottoms (I_D sigma halved), Nmid 11.8
      - zero bench, 30 samples at each corner
-     - FIGURES_D16
+     - signoff sim zero on 48b3ff0, 30 samples: -2.64 to +2.90 / -2.61 to +3.72 / -3.70 to +0.27 % FS, every seed converged (notes/integrator.md)
 
 CI time
 -------
