@@ -103,11 +103,11 @@ def read_neuron(run, corner):
     return np.array(sums), np.array(widths)
 
 
-def read_zero(run):
-    """The zero-weight width of each mismatch sample at typical, in sample order."""
-    folders = sorted((Path(run) / "spec" / "zero").glob("typ_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+def read_zero(run, corner="typ"):
+    """The zero-weight width of each mismatch sample at a corner, in sample order."""
+    folders = sorted((Path(run) / "spec" / "zero").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
-        raise FileNotFoundError(f"{Path(run) / 'spec' / 'zero'}: no typ_sample_* folders")
+        raise FileNotFoundError(f"{Path(run) / 'spec' / 'zero'}: no {corner}_sample_* folders")
     widths = []
     for folder in folders:
         path = folder / "command.log"
@@ -208,24 +208,30 @@ def plot_residual(run, out, name):
 
 
 def plot_zero(run, out, name):
+    """The zero-weight samples of each corner as a step histogram, with mean -+ 3 sigma and the limit."""
     view = view_of(run)
-    deviation = read_zero(run) - 500.0
-    mean, sigma = float(np.mean(deviation)), float(np.std(deviation, ddof=1)) if len(deviation) > 1 else 0.0
+    deviations = {corner: read_zero(run, corner) - 500.0 for corner in CORNERS}
+    every = np.concatenate(list(deviations.values()))
+    bins = np.arange(np.floor(every.min() / 2) * 2 - 2, np.ceil(every.max() / 2) * 2 + 4, 2)
     figure, axes = _figure()
-    axes.hist(deviation, bins=np.arange(np.floor(deviation.min() / 2) * 2 - 2, np.ceil(deviation.max() / 2) * 2 + 4, 2),
-              color=COLOURS["typ"], edgecolor="white")
     limit = ZERO_LIMIT_PCT / 100 * FULL_SCALE_NS
     for edge in (-limit, limit):
         axes.axvline(edge, color="#888888", linestyle="--", linewidth=0.8)
-    for edge in (mean - 3 * sigma, mean + 3 * sigma):
-        axes.axvline(edge, color=COLOURS["slow"], linestyle=":", linewidth=1)
+    lines = []
+    for corner, deviation in deviations.items():
+        mean = float(np.mean(deviation))
+        sigma = float(np.std(deviation, ddof=1)) if len(deviation) > 1 else 0.0
+        axes.hist(deviation, bins=bins, histtype="step", color=COLOURS[corner], linewidth=1.2, label=corner)
+        for edge in (mean - 3 * sigma, mean + 3 * sigma):
+            axes.axvline(edge, color=COLOURS[corner], linestyle=":", linewidth=1)
+        lines.append(f"{corner}: {len(deviation)} samples, mean {mean:+.1f} ns, sigma {sigma:.1f} ns")
     axes.yaxis.get_major_locator().set_params(integer=True)
     axes.set_xlabel("zero-weight PY minus 500 ns (ns)")
     axes.set_ylabel("samples")
-    axes.text(0.02, 0.95, f"{len(deviation)} samples, mean {mean:+.1f} ns, sigma {sigma:.1f} ns\n"
-              f"dotted: mean -+ 3 sigma; dashed: row limit {ZERO_LIMIT_PCT:g} % FS",
+    axes.legend(fontsize=6, loc="upper right")
+    axes.text(0.02, 0.95, "\n".join(lines) + f"\ndotted: mean -+ 3 sigma; dashed: row limit {ZERO_LIMIT_PCT:g} % FS",
               transform=axes.transAxes, fontsize=6, va="top")
-    title = f"Zero-weight width under mismatch, typ, {view}; {name}"
+    title = f"Zero-weight width under mismatch, {view}; {name}"
     axes.set_title(title, fontsize=8)
     _save(figure, Path(out) / "zero_weight.png")
     return title

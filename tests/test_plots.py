@@ -49,6 +49,16 @@ def test_neuron_sums_of_code_times_tx():
 
 def test_zero_widths_in_sample_order():
     assert np.allclose(plots.read_zero(RUN), [515.1, 492.4, 503.0])
+    assert np.allclose(plots.read_zero(RUN, "slow"), [508.0, 497.5, 511.0])
+    assert np.allclose(plots.read_zero(RUN, "fast"), [481.0, 486.5, 479.0])
+
+
+def test_zero_samples_in_number_order(run):
+    # sample 10 sorts before sample 2 by name; the reader orders by number
+    folder = run / "spec" / "zero"
+    (folder / "fast_sample_10").mkdir()
+    (folder / "fast_sample_10" / "command.log").write_text("cycle 1: width 470.0 ns\n")
+    assert np.allclose(plots.read_zero(run, "fast"), [481.0, 486.5, 479.0, 470.0])
 
 
 def test_learning_trajectories():
@@ -84,6 +94,14 @@ def test_missing_zero_samples_fail(run):
     shutil.rmtree(run / "spec" / "zero")
     with pytest.raises(FileNotFoundError):
         plots.read_zero(run)
+
+
+def test_a_corner_without_zero_samples_fails(run, tmp_path):
+    for folder in (run / "spec" / "zero").glob("slow_sample_*"):
+        shutil.rmtree(folder)
+    with pytest.raises(FileNotFoundError):
+        plots.read_zero(run, "slow")
+    assert plots.main([str(run), "--out", str(tmp_path / "out"), "--plots", "zero"]) == 1
 
 
 @pytest.mark.parametrize("line", ["cycle 3: code x tx abc code-us, width 502.0 ns", "cycle 3: code x tx 0 code-us, width 502.0",

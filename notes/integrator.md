@@ -173,18 +173,15 @@ typ / slow / fast, the follower 3.4 / 3.9 / 2.4 ns. Nmid 11.8 puts the margin at
 slow (upper end) and 0.30 % FS at fast (lower end); XNQ3's width moves every corner's mean by
 about 0.2 % FS per 0.1u without a new draw.
 
-## Rows on the cells as committed
+## Rows on the cells of the bias and mid-scale change
 
-`signoff sim signoff/lusmac.toml BENCH --corner C --samples 0`, extracted array, runs
-/tmp/lusmac/tmid/F_BENCH_C (not kept); typ / slow / fast:
-
-- mac_error 0.59 / 0.65 / 0.53 % FS (0.80 / 1.00 / 1.35 before);
-- neuron err_pct 5 / 4 / 5 % FS, all from the near-bottom cycles 11 to 16 (nominal 30 to 80 ns,
-  the converter's fault: 0 ns for nominal 30 to 50, 30 and 40, 30 to 50 ns); without them 0.59 /
-  0.85 / 2.36; recovery_ns 1.2 / 2.3 / 2.2, lead_in_ns 8.0 / 7.4 / 6.1;
-- drift at fast 0.0010 % FS; power at typ 7.60 uW; startup 2 / 2 / 1 cycles;
-- stability 74.5 / 74.6 / 61.3 deg, vcm_stability 67.5 / 67.7 / 72.0, dump_stability 71.9 / 73.5 /
-  72.7.
+`signoff sim signoff/lusmac.toml BENCH --corner C --samples 0`, extracted array, on the cells of
+that change (before the VPC's late-crossing aids and stacked discharge), runs
+/tmp/lusmac/tmid/F_BENCH_C (not kept); typ / slow / fast: mac_error 0.59 / 0.65 / 0.53 % FS
+(0.80 / 1.00 / 1.35 before); neuron err_pct 5 / 4 / 5 % FS, all from the near-bottom cycles 11
+to 16, which the converter then left at 0 ns (notes/vpc.md); drift at fast 0.0010 % FS; power at
+typ 7.60 uW; startup 2 / 2 / 1 cycles. The rows on the present cells are in README, from the
+sign-off run.
 
 ## Compensation
 

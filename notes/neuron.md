@@ -74,6 +74,22 @@ Sample 23 (444.2 ns) drew 89.9 mV of mid-scale charge, 2.5 sigma low. Sample 21 
 the 2.6 % that the threshold term of its one nine-unit instance (m=9) gives. The rest was not split
 further: the width term, drawn once for that instance, the cascode's share and the quarter stack.
 
+## Start-up condition
+
+The row startup holds under bench/startup.sp's own condition: a 10 us supply ramp from 0 V, the
+200 nA bias current applied from the start of the ramp, clocks from the end of the ramp. Two
+scratch copies of that deck on the cells of 48b3ff0 (`signoff sim` with a scratch configuration,
+runs /tmp/lusmac/lead/r_*, not kept; widths of cycles 0 to 5 read with bench/post.py's reader and
+measure.startup_cycles), in ns:
+
+| deck | typ | slow | fast |
+|---|---|---|---|
+| 50 ns ramp, clocks from 50 ns | 0 / 1000.1 / 622.0 / 645.5 / 654.4 / 654.8: not settled in six | 0 / 0 / 1000.1 / 588.1 / 653.5 / 657.1: not settled in six | 0 / 906.4 / 623.0 / 635.8 / 636.7 / 636.7: 3 cycles |
+| 10 us ramp, bias current rising with it from 0 | 0 / 906.5 / 575.5 / 650.2 / 654.7 / 654.8: 3 cycles | 1000.1 / 933.1 / 1000.1 / 619.1 / 648.2 / 656.7: not settled in six | 1000.1 / 640.8 / 636.7 / 636.6 / 636.7 / 636.7: 1 cycle |
+
+'Not settled in six' means the last three widths spread more than 5 ns, which the measurement
+refuses. Both conditions fail the row; the datasheet (Timing) and README name the condition.
+
 ## CI time
 
 - **The sign-off run took 47.8 minutes on 8 cores** (`.ci/run` in a fresh local clone, empty
