@@ -10,7 +10,11 @@
 * gm/C) after t, which only falls with C while C is under t gm (20 pF on VBN for 3 us).
 * The followers' line VBPG is the exception below: it feeds no unit, only the VCM and DUMP
 * legs, and takes its N copy through a filter
-XRB IBIAS VBN VSS rppd w=0.5u l=1250u                   ; 0.65 Mohm
+* XRB in two segments, as a meander is drawn: as one 1250 um rppd at the IBIAS pin, where
+* nothing else sets the node's DC, ngspice stopped on 'timestep too small' at IBIAS at some
+* comparator decisions and in one mismatch sample's operating point (notes/bias.md)
+XRB IBIAS nrb VSS rppd w=0.5u l=625u                    ; 0.65 Mohm in all
+XRB2 nrb VBN VSS rppd w=0.5u l=625u
 XN0 VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=4u m=32       ; unit bottom replica, 200 nA
 
 * P REFERENCE

@@ -94,15 +94,23 @@ XN26 nk1 vbnt VSS VSS sg13_lv_nmos w=0.5u l=4u m=6        ; 6 units, about 40 nA
 XPLS nl phi1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; PHI1 only
 XNL nl ny nx VSS sg13_lv_nmos w=0.15u l=0.3u
 * Regeneration: once ny falls, about 0.1 uA into nx drives it to the upper clamp, so t_cmp
-* starts from the settled level. In PHI1 it holds an answer of above down to VC - VREF =
-* -17 / -21 / -27 mV (fast / slow / typ). Harmless: a held 'above' with VC ending under
-* VREF is discharged past VREF and cleared before PHI2 rises (no PY). Off while PHI2 is
-* high too: in the reset preamble (both high) the operating point otherwise settled on
-* 'above' or not at all
+* starts from the settled level. In PHI1 it holds an answer of above down to VC - VREF of
+* about -20 mV. Harmless: a held 'above' with VC ending under VREF is discharged past VREF
+* and cleared before PHI2 rises (no PY). Off while PHI2 is high too: in the reset preamble
+* (both high) the operating point otherwise settled on 'above' or not at all.
+* One switch, gated by rg = nand(abv, PHI1, not PHI2): switches in series left their inner
+* nodes floating outside PHI1, ny's rise pumped them to 1.4 V, and the operating point with
+* the reset closed fell back to a transient one at fast (notes/vpc.md)
 XPR1 nr1 VSS VDD VDD sg13_lv_pmos w=0.15u l=20u           ; current limit
-XPR4 nr0 PHI2 nr1 VDD sg13_lv_pmos w=0.15u l=0.13u        ; away from nx: PHI2's edge kicked it
-XPR2 nr2 ny nr0 VDD sg13_lv_pmos w=0.15u l=0.13u
-XPR3 nx phi1b nr2 VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR2 nx rg nr1 VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR5 phi2b PHI2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR6 phi2b PHI2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR7 rg abv VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR8 rg PHI1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR9 rg phi2b VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPR10 rg abv nr3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR11 nr3 PHI1 nr4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR12 nr4 phi2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOGIC
 * Q = VC above VREF, latched low at the first crossing after PHI1 falls: Q = nor(nyr, Qb),

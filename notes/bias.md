@@ -83,18 +83,17 @@ them with the change stated. "Snapshot VPC" is the first-cut lusmac_vpc.
   0.08 %, VCM 0.40 to 0.06 mV.
 - **'Timestep too small' at IBIAS.** With XRB as one 1250 um rppd, ngspice stopped with "trouble
   with node ibias" at some comparator decisions: the neuron bench at ff_low_cold (6.65 us, a
-  crossings run on the cells of 5a0db18), and, before XN11's gate went to VDD (notes/vpc.md),
-  the neuron and MAC benches at typ and two zero-weight samples. IBIAS is fed by the ideal bench
-  source, so XRB alone sets its DC. Scratch copies of the ff_low_cold deck (/tmp/lusmac/zero/rep2,
-  not kept): as is it stopped; it ran through with XRB as an ideal resistor, with 0.5 pF of
-  cap_cmim or 1 pF of wiring on IBIAS, and with XRB in two 625 um segments; the two segments also
-  took zero samples 19 (typ) and 16 (fast) through with XN11 still on VBNC. XRB in two segments,
-  as a meander is drawn anyway, was then tried on the cells: it adds an instance, so every
-  mismatch draw after the bias changes, and the zero-weight row's 30 samples (runs
-  /tmp/lusmac/zero/Z3_C) held at slow (-2.79 to +3.18 % FS) and fast (-3.78 to -0.03) but typ
-  sample 30 reached its operating point only by the transient fallback. Not taken in this cut:
-  XRB stays one segment, XN11's gate on VDD cures the sign-off corners' decks (notes/vpc.md),
-  and the ff_low_cold neuron deck stays open in signoff/pending (ibias_timestep).
+  crossings run on the cells of 5a0db18), the MAC bench at typ (45.42 us, cells of c480680 with
+  the VPC's regeneration on one switch), zero-weight sample 11 at slow in its operating point,
+  and, before XN11's gate went to VDD (notes/vpc.md), the neuron and MAC benches at typ and two
+  zero-weight samples. IBIAS is fed by the ideal bench source, so XRB alone sets its DC.
+  Scratch copies of the ff_low_cold deck (/tmp/lusmac/zero/rep2, not kept): as is it stopped;
+  it ran through with XRB as an ideal resistor, with 0.5 pF of cap_cmim or 1 pF of wiring on
+  IBIAS, with XRB 1u x 2500u, and with XRB in two 625 um segments; the two segments also took
+  zero samples 19 (typ) and 16 (fast) through with XN11 still on VBNC, where 1u x 2500u did
+  not. Fix: XRB in two segments, as a meander is drawn anyway; the same resistance and lines.
+  The first try of it (on 5a0db18) left typ zero sample 30 on the transient fallback; with the
+  regeneration on one switch (notes/vpc.md) every sample converges (runs /tmp/lusmac/v4/Z_C).
 - **Operating points by the transient fallback.** The loop decks with the snapshot VPC at slow
   and fast; the VPC loads neither VCM nor DUMP, so vcm_loop.sp and dump_loop.sp leave it out. No
   owned deck falls back now at any corner.

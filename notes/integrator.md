@@ -155,23 +155,32 @@ same amount; with t_cmp at 82 ns everywhere the five corners would lie within 49
 | 3, as 1 with the VPC's late-crossing aids and stacked discharge (notes/vpc.md) | /tmp/lusmac/zero/Z1_C | typ | -0.65 | 0.93 | -3.44 | +2.14 |
 | | | slow | -0.30 | 1.05 | -3.46 | +2.86 |
 | | | fast | -2.55 | 0.68 | -4.59 | -0.50 |
-| 4, as 3 with XN11 on VDD and XNQ3 0.6u (Nmid 11.8), the cells | /tmp/lusmac/zero/Z2_C | typ | +0.13 | 0.92 | -2.64 | +2.90 |
+| 4, as 3 with XN11 on VDD and XNQ3 0.6u (Nmid 11.8) | /tmp/lusmac/zero/Z2_C | typ | +0.13 | 0.92 | -2.64 | +2.90 |
 | | | slow | +0.56 | 1.06 | -2.61 | +3.72 |
 | | | fast | -1.72 | 0.66 | -3.70 | +0.27 |
+| 4b, as 4 with XRB in two segments | /tmp/lusmac/zero/Z3_C | typ | -0.18 | 0.89 | -2.85 | +2.48 (29 values) |
+| | | slow | +0.19 | 0.99 | -2.79 | +3.18 |
+| | | fast | -1.90 | 0.62 | -3.78 | -0.03 |
+| 5, as 4b with the regeneration on one switch, the cells | /tmp/lusmac/v4/Z_C | typ | -0.17 | 0.88 | -2.81 | +2.46 |
+| | | slow | +0.20 | 0.99 | -2.79 | +3.18 |
+| | | fast | -1.91 | 0.62 | -3.78 | -0.04 |
 
 In attempt 3 one sample at typ (19) and one at fast (16) stopped on 'timestep too small' (29
-values there, notes/vpc.md); in attempt 4 every seed converged, by gmin stepping. Attempts 3
-and 4 have the same device list, so the same draws; attempts 1 and 2 draw differently from
-them and from each other, and 30 samples scatter about 13 % in sigma.
+values there, notes/vpc.md); in attempt 4 every seed converged, by gmin stepping; in 4b typ
+sample 30 reached its operating point only by the transient fallback, and in 5 every seed
+converged. Attempts 3 and 4 have the same device list, so the same draws; XRB's second
+segment and the regeneration's gate change the list, so 4b and 5 draw anew, as 1 and 2 do,
+and 30 samples scatter about 13 % in sigma.
 
 The discharge slope follows the unit current, 0.93 / 1.25 of the reference's share at slow /
 fast (notes/bias.md), so the voltage offsets (OTA, follower, comparator) cost more ns at slow
 and fewer at fast. Slow and fast lie 22 ns apart (t_cmp's 35 ns less the passives' share), so
 the row holds only while sigma is small: in attempt 4 the bench's split (bench/post.py) gives
 the integrator part 6.6 / 7.6 / 4.9 ns and the comparator part 5.2 / 6.2 / 3.6 ns of sigma at
-typ / slow / fast, the follower 3.4 / 3.9 / 2.4 ns. Nmid 11.8 puts the margin at 0.28 % FS at
-slow (upper end) and 0.30 % FS at fast (lower end); XNQ3's width moves every corner's mean by
-about 0.2 % FS per 0.1u without a new draw.
+typ / slow / fast, the follower 3.4 / 3.9 / 2.4 ns. Nmid 11.8 put the margin at 0.28 % FS at
+slow (upper end) and 0.30 % FS at fast (lower end) in attempt 4, and at 0.82 and 0.22 % FS in
+attempt 5, the cells; XNQ3's width moves every corner's mean by about 0.2 % FS per 0.1u
+without a new draw.
 
 ## Rows on the cells of the bias and mid-scale change
 
@@ -286,7 +295,7 @@ mirror 0.35 mV; larger mirrors lower the n2 pole below the loop's 1.3 MHz crossi
 ## Open
 
 - The zero-weight width at fast rests on the VPC's t_cmp (60 ns against 88 at typ); the row
-  holds at all three corners only by 0.28 to 0.30 % FS (above), with sigma 0.66 to 1.06 % FS.
+  holds at fast only by 0.22 % FS (above), with sigma 0.62 to 0.99 % FS.
 - bench/noise.sp holds the integrator's PHI1 low so that the sink runs to DUMP and counts its
   noise in bench/noise.py (MID_UNITS 13.75, 1.8 us); with the sink on SUM (11.8 units, 1.9 us)
   its noise is now in the spectrum too, so that bench counts it twice. Not rerun.

@@ -16,8 +16,9 @@ PY = (VC0 - VREF) / s + t_cmp - 100 ns. I_D is steered, never switched off.
   with 6 more units on it in PHI1 only.
 - Late crossing, in PHI1 only: a lower clamp on nx (NMOS follower from VDD, gate ny), so that
   nx waits a few tens of mV under the gain stage's trip while the answer is below, and a
-  regeneration (PMOS from VDD into nx, gate ny, limited by a 0.15u x 20u device, off while
-  PHI2 is high) that drives nx to the upper clamp once ny falls. The tail is a current
+  regeneration (one PMOS from VDD into nx, limited by a 0.15u x 20u device, gated by
+  nand(abv, PHI1, not PHI2), so on once ny falls in PHI1 and off while PHI2 is high) that
+  drives nx to the upper clamp. The tail is a current
   source, so neither adds supply current; outside PHI1 both are off and the comparator is
   the five-transistor one above.
 - Logic: two inverters, a NOR latch (set in PHI1, cleared at the first crossing), dis = Q
@@ -257,6 +258,23 @@ PWG5typ), 7.891 uW for the present cell.
   as a list of edges, the last PHI2 held 1.4 us, each point's PY rise checked against its own
   PHI1 edge.
 
+- **Operating point by the transient fallback with the reset closed.** The regeneration was
+  three switches in series with its ny-gated device (PHI2, ny, not PHI1); outside PHI1 their
+  inner nodes floated, and ny's rise pumped them to 1.4 V (scratch copies of the zero deck).
+  In bench/ota_loop.sp at fast (PHI2 high, PHI1 low, VC held) ngspice's gmin and source
+  stepping both failed and the operating point came from the transient fallback, in the
+  sign-off run of bdd74d3 (the margin, 70.9 deg, was the same as before). Op-only scratch
+  copies of that deck (/tmp/lusmac/ol, not kept) converged without the VPC, with PHI1 high,
+  without the regeneration, without the lower clamp, or with single discharge bottoms, so
+  the point was marginal. Fix: one switch XPR2 under the current limit, its gate from
+  nand(abv, PHI1, not PHI2); the op-only deck then converged directly, and the three
+  ota_loop runs of the sign-off corners needed no fallback (runs /tmp/lusmac/v3/ota_loop_C).
+  t_cmp is unchanged (88.4 / 95.3 / 59.9 ns, runs /tmp/lusmac/v3/vpc_slope_C). With XRB in
+  two segments as well (notes/bias.md) the fast deck falls back again (run
+  /tmp/lusmac/v4/ota_loop_fast), and op-only copies of it did not converge with 100 gmin and
+  source steps either; with PHI1 high they converge directly and read 69.9 deg against 70.9.
+  Open (signoff/pending, ota_loop_op): the held node VC has no DC path in that state.
+
 ## Attempts
 
 Scratch copies of the cell under /tmp/lusmac/vpc (not kept), deck as bench/vpc_slope.sp.
@@ -297,11 +315,10 @@ Neuron scratch deck: two lead-in cycles, then codes (-6, -6, -8) for nominal 30 
   XN11 on VBNC, 54.1 to 90.8 ns before the late-crossing aids). The gain stage's trip follows
   the PMOS threshold, while nx before the crossing sits a fixed few nUT under VDD. Attempt 4
   of the first table cut the spread to 17 ns at 2.4 mV of offset. The zero-weight row holds
-  at all three corners with it (notes/integrator.md), by 0.28 % FS at slow and 0.30 at fast.
-- **Floating stack nodes above VDD.** With PHI1 low and PHI2 high the regeneration's inner
-  nodes (nr0, nr2) and the lower clamp's nl float, and ny's rise lifts them to 1.3 to 1.4 V
-  at typ (scratch copies of the zero deck): the PMOS junctions to the well at VDD are then
-  0.1 to 0.2 V forward. Not mended.
+  at all three corners with it (notes/integrator.md), by 0.82 % FS at slow and 0.22 at fast.
+- **The lower clamp's nl floats above VDD.** With PHI1 low and ny low nl floats, and ny's
+  rise lifts it to about 1.3 V at typ (scratch copies of the zero deck): the PMOS junction to
+  the well at VDD is then about 0.1 V forward. Not mended.
 - **The smallest widths at slow.** A crossing under about 90 ns before PHI1 falls is still
   answered late: nominal 30 ns gives 2.1 ns at slow (2.8 % FS, with the zero-weight width 22 ns
   short there). The minimum first inverter (failures) would answer sooner.
