@@ -7,7 +7,7 @@ rows from D1 on are faults met while building the second cut that no review had 
 written up with its cause and fix in notes/.
 
 Unless a row names another run, a figure comes from the sign-off run of ``.ci/run`` on commit
-0bd93ae (cells, benches and configuration unchanged since), in a fresh local clone with an empty HOME on 8 cores
+996f506 (cells, benches and configuration unchanged since), in a fresh local clone with an empty HOME on 8 cores
 (``signoff run signoff/lusmac.toml``, ngspice 45, ihp-sg13g2 0.3.0; run folder
 build/signoff/lusmac). The synapse array is the extracted layout in every whole-neuron and loop
 bench; the other blocks are schematic. Corners: typ tt 1.2 V 27 C, slow ss 1.08 V 0 C (wcs
@@ -35,15 +35,15 @@ Findings
    * - R2 mid-scale charge still ramping at the sampling edge
      - Tmid set from the plan's lag estimate misses mid-scale
      - high
-     - Nmid from an end-to-end zero-weight run at the three corners; now 13.75 units
+     - Nmid from an end-to-end zero-weight run at the three corners; now 11.8 units
      - bench/neuron.sp, cycles 2 and 5 (zero weights)
-     - zero-weight widths (cycles 2 and 5) 501.7 and 503.2 / 482.8 and 485.7 / 498.2 and 498.8 ns; function 0.96 / 2.83 / 0.76 % FS
+     - zero-weight widths (cycles 2 and 5) 500.3 and 500.6 / 503.9 and 504.2 / 482.3 and 482.6 ns; function 1.07 / 1.47 / 2.12 % FS
    * - R3 sampled node's capacitance and the comparator delay set the absolute transfer
      - slope and t_cmp off their budget move every width
      - high
-     - Cdc 0.98 pF with the comparator's share small, I_D = 44 units, t_cmp inside the 100 ns gap (R10)
+     - Cdc 0.96 pF with the comparator's share small, I_D = 44 stacked units, t_cmp inside the 100 ns gap (R10)
      - bench/vpc_slope.sp at each corner (notes/vpc.md)
-     - slope 0.248 / 0.227 / 0.290 mV/ns; t_cmp 83.5 / 90.8 / 54.1 ns, within 0.4 ns from the lowest point (18 to 22 mV) to 250 mV (signoff sim vpc_slope, notes/vpc.md); the same at the six crossings (notes/crossings.md)
+     - slope 0.242 / 0.211 / 0.337 mV/ns; t_cmp 88.4 / 95.3 / 59.9 ns, within 0.4 ns from the lowest point (18 to 22 mV) to 250 mV (signoff sim vpc_slope on c480680 with this VPC, notes/vpc.md); within 0.4 ns at the six crossings (notes/crossings.md)
    * - R4 no headroom for VS at slow
      - 320 mV per FS leaves the follower's source out of saturation at 1.08 V, 0 C
      - high
@@ -55,13 +55,13 @@ Findings
      - medium
      - the discharge runs only while VC is above VREF
      - bench/neuron.sp recovery_ns (+20 after -48 against +20 after mid-scale)
-     - recovery_ns 2.1 / 8.9 / 0.0 ns (the +20 cycle after -48 against the same after mid-scale)
+     - recovery_ns 0.0 / 0.0 / 1.9 ns (the +20 cycle after -48 against the same after mid-scale)
    * - R6 first cycle from an integrator never reset
      - the first cycle of every deck reads wrong
      - medium
      - PHI2 high first, PHI1 high with it for 50 ns, and a lead-in cycle in every deck
      - bench/neuron.sp lead_in_ns
-     - lead_in_ns 9.9 / 13.2 / 5.7 ns, the lead-in against its repeat in cycle 1; the measured cycles use no lead-in
+     - lead_in_ns 4.2 / 3.3 / 3.5 ns, the lead-in against its repeat in cycle 1; the measured cycles use no lead-in
    * - R7 mismatch budget counted one pair per block
      - zero-weight spread over the limit
      - high
@@ -85,31 +85,31 @@ Findings
      - high
      - discharge from PHI1 falling while VC is above VREF, PY = PHI2 and the latched comparator; clamped comparator with constant input capacitance (notes/vpc.md)
      - mac bench at each corner; bench/vpc_slope.sp t_cmp at 15, 30, 130, 250 mV
-     - mac_error 0.77 / 0.75 / 1.35 % FS (stretch 1.5 met); code -16 at 1000 ns gives 90.7 / 78.6 / 59.8 ns, -15 gives 112.3 / 96.4 / 82.6 ns
+     - mac_error 0.58 / 0.62 / 0.48 % FS (stretch 1.5 met); code -16 at 1000 ns gives 102.5 / 109.1 / 78.0 ns, -15 gives 125.8 / 132.6 / 101.2 ns
    * - R11 the mid-scale sink and the discharge set the zero-weight spread
      - mean - 3 sigma -5.6 % FS over 30 samples
      - high
-     - mid-scale sink as 13 groups of four unit bottoms in series (m=4 at each position) and three quarter stacks; discharge as 44 single unit bottoms; the split per block printed by the bench
-     - bench/zero.sp, 30 samples at typ
-     - zero_weight mean + 3 sigma +3.29, mean - 3 sigma -3.19 % FS (mean +0.05, sigma 1.08 % FS, 30 samples); sigma by block 8.8 ns integrator, 3.7 follower, 5.2 comparator, 0.3 sample
+     - mid-scale sink as 11 groups of four unit bottoms in series (m=4 at each position) and three quarter stacks; discharge as 44 stacks of two unit bottoms, two at each position; the split per block printed by the bench
+     - bench/zero.sp, 30 samples at each corner
+     - zero_weight -2.81 to +2.46 / -2.79 to +3.18 / -3.78 to -0.04 % FS (mean -+ 3 sigma; sigma 0.88 / 0.99 / 0.62 % FS); at typ sigma by block 6.8 ns integrator, 3.5 follower, 5.4 comparator, 0.4 sample
    * - R12 bias lines settle over several cycles
      - start-up 4 to 5 cycles; function 6.3 % FS at slow
      - high
      - VG about 0.2 pF with DUMP's follower gate on its own RC; VBP from a single diode; large P sources as short devices; VCN replica 220 nA; the start-up measurement fails unless its last three cycles agree within 5 ns
      - bench/startup.sp at every corner, every bias net probed
-     - startup 2 / 2 / 1 cycles; one cycle after the ramp VCM is 2.6 / 5.2 / 3.8 mV and DUMP 4.0 / 8.9 / 5.8 mV from their settled values, VBN within 0.06 mV; bench/bias_start.sp (scratch runs, notes/crossings.md) finds VG 1.24 / 1.63 / 0.79 % off its settled current one cycle after the ramp against the plan's 0.5 %: open (signoff/pending, bias_settling)
+     - startup 2 / 2 / 1 cycles; one cycle after the ramp VCM is 3.7 / 6.6 / 2.2 mV and DUMP 6.1 / 11.5 / 4.6 mV from their settled values, VBN within 0.02 mV; bench/bias_start.sp (scratch runs, notes/crossings.md) finds VG 1.24 / 1.63 / 0.79 % off its settled current one cycle after the ramp against the plan's 0.5 %: open (signoff/pending, bias_settling)
    * - R13 operating points by the transient fallback
      - mac.sp and drift.sp reached their operating point only by ngspice's transient fallback
      - high
      - PHI1 high with PHI2 for the first 50 ns, so that the sampled node does not float in the operating point
      - the notes of every signoff sim run at every corner
-     - no run log of the sign-off run holds ngspice's "Transient op started", and the sign-off printed no note of a transient-fallback operating point; the MAC and zero-weight commands fail on it themselves
+     - in the sign-off run only bench/ota_loop.sp at fast (and its planted-fault copy) holds ngspice's "Transient op started": with the reset closed and PHI1 low the held node VC has no DC path (open: signoff/pending, ota_loop_op); the MAC and zero-weight commands fail on it themselves
    * - R14 two follower loops without a stability figure
      - VCM buffer about 15 deg, DUMP anchor about 35 deg by hand
      - high
      - both compensated at their high node with a zero, level-shifted shunts; own rows vcm_stability and dump_stability
      - bench/vcm_loop.sp, bench/dump_loop.sp at each corner (extracted array)
-     - VCM buffer 67.1 / 67.2 / 69.8 deg, DUMP anchor 72.0 / 73.7 / 72.3 deg; at the six crossings see notes/crossings.md
+     - VCM buffer 70.4 / 70.7 / 75.1 deg, DUMP anchor 71.9 / 73.5 / 72.7 deg; at five crossings 67.6 and 68.8 deg or more, at ff_wcs the DUMP anchor has no crossing (open: signoff/pending, dump_anchor_ff_wcs)
    * - R15 small items
      - phase_margin_deg unused; the review table outside doc/; CI time
      - low
@@ -188,7 +188,7 @@ Findings
      - medium
      - command benches' ngspice at graded priorities, longest serial chains first (bench/parts.py)
      - .ci/run in a fresh clone
-     - 37.1 minutes (2228 s) on f88ee7d, green, both configurations SIGNOFF PASS; still over the aim, bound by total CPU: open in signoff/pending (ci_time)
+     - 37.1 minutes (2228 s) on f88ee7d; 26.7 minutes on bdd74d3 and 29.8 on 996f506, green, both configurations SIGNOFF PASS
    * - D13 the OTA loop bench read the forward gain
      - at the OTA's output 59.9 / 60.9 / 56.4 deg
      - high
@@ -205,22 +205,24 @@ Findings
    * - D15 a late crossing still gives no PY
      - codes (-6, -6, -8), nominal 30 to 80 ns: 0 ns up to 60 ns (70 at fast)
      - high
-     - in PHI1, a lower clamp and a current-limited regeneration on nx; XN11's gate on VDD (it kicked IBIAS: timestep too small)
+     - in PHI1, a lower clamp and a current-limited regeneration on nx; XN11's gate on VDD and XRB in two segments (timestep too small at IBIAS)
      - neuron bench, cycles 11 to 16
-     - signoff sim neuron on 48b3ff0: cycles 11 to 16 give 33.9 to 82.3 / 39.2 to 88.6 / 9.6 to 59.0 ns; function 1.07 / 1.47 / 2.10 % FS (notes/vpc.md)
+     - cycles 11 to 16 give 33.9 to 82.3 / 39.3 to 88.7 / 9.5 to 58.8 ns; function 1.07 / 1.47 / 2.12 % FS
    * - D16 zero_weight missed at slow and fast
      - 30 samples: -3.92 to +4.19 (slow), -4.75 to +0.44 (fast) % FS
      - high
      - discharge units as stacked bottoms (I_D sigma halved), Nmid 11.8
      - zero bench, 30 samples at each corner
-     - signoff sim zero on 48b3ff0, 30 samples: -2.64 to +2.90 / -2.61 to +3.72 / -3.70 to +0.27 % FS, every seed converged (notes/integrator.md)
+     - -2.81 to +2.46 / -2.79 to +3.18 / -3.78 to -0.04 % FS, every seed converged (attempts in notes/integrator.md)
 
 CI time
 -------
 
-``.ci/run`` in a fresh local clone with an empty HOME, 8 cores: 1451 s in all (24.2 minutes), green,
-``signoff run signoff/lusmac.toml`` ending SIGNOFF OPEN and ``signoff/lusmac_array.toml`` SIGNOFF
-PASS. Wall seconds per simulated cycle of 3 us, from the run folders' times. The drift, neuron,
+``.ci/run`` in a fresh local clone with an empty HOME, 8 cores: 1789 s (29.8 minutes) on 996f506,
+green, both configurations ending SIGNOFF PASS, with the spec check at 1718 s; 26.7 minutes on
+bdd74d3. The table below is from the earlier run of D10 (1451 s in all, 24.2 minutes, before the
+model, learn and flow benches), and was not remade. Wall seconds per simulated cycle of 3 us, from
+the run folders' times. The drift, neuron,
 start-up and power decks ran at normal priority with a core each; the MAC parts and the
 zero-weight samples ran at the lowest priority in the cores left over, so their figures include
 the wait.

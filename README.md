@@ -31,12 +31,10 @@ Transfer: PY = min(max(500 ns + 25 ns x sum(code x Tx / 1 us), 0), 1000 ns). Ful
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit 573313b, in a fresh local
-clone with an empty HOME on 8 cores: 40.7 minutes in all (over the 30-minute aim, see
-signoff/pending), green, with `signoff run signoff/lusmac.toml` and `signoff run
-signoff/lusmac_array.toml` both ending SIGNOFF PASS (ngspice 45, ihp-sg13g2 0.3.0, Icarus 13).
-The run on the next commit, f88ee7d (priorities and documents only), gave the same figures in 37.1
-minutes. The datasheet (doc/datasheet.md) holds the same figures with its plots. The run column names the bench. The view is "extracted array" where the
+The figures below come from the sign-off run of `.ci/run` on commit 996f506, in a fresh local
+clone with an empty HOME on 8 cores: 29.8 minutes in all, green, with `signoff run
+signoff/lusmac.toml` and `signoff run signoff/lusmac_array.toml` both ending SIGNOFF PASS
+(ngspice 45, ihp-sg13g2 0.3.0, Icarus 13). The datasheet (doc/datasheet.md) holds the same figures with its plots. The run column names the bench. The view is "extracted array" where the
 synapse array is its extraction from the drawn layout (`make layout`) and the other blocks are
 schematic: signoff uses the extraction in every bench that holds the array. Only the last line
 SIGNOFF PASS signs off. Corners: typical tt, 1.2 V, 27 C; slow ss, 1.08 V, 0 C, wcs passives;
@@ -44,23 +42,23 @@ fast ff, 1.32 V, 85 C, bcs passives. The crossings of the ranges are in notes/cr
 
 | row | corner | figure | limit | view | run |
 |---|---|---|---|---|---|
-| function_typ | typ | 0.96 % FS | at most 3 | extracted array | neuron |
-| function | typ / slow / fast | 0.96 / 2.83 / 0.76 % FS | at most 5 | extracted array | neuron |
-| mac_error | typ / slow / fast | 0.80 / 1.00 / 1.35 % FS | at most 3 | extracted array | mac |
-| mac_error_stretch | typ / slow / fast | 0.80 / 1.00 / 1.35 % FS | at most 1.5 | extracted array | mac |
-| zero_weight | typ | -3.19 to +3.29 % FS (mean -+ 3 sigma, 30 samples; sigma 1.08) | within 4 | extracted array | zero |
-| drift | fast | 0.0022 % FS | at most 0.5 | extracted array | drift |
-| power | typ | 7.89 uW | at most 8 | extracted array | power |
-| power_stretch | typ | 7.89 uW (missed) | at most 4 | extracted array | power |
-| stability | typ / slow / fast | 71.1 / 70.8 / 62.3 deg | at least 60 | schematic | ota_loop |
-| vcm_stability | typ / slow / fast | 67.1 / 67.2 / 69.8 deg | at least 60 | extracted array | vcm_loop |
-| dump_stability | typ / slow / fast | 72.0 / 73.7 / 72.3 deg | at least 60 | extracted array | dump_loop |
-| startup | typ / slow / fast | 2 / 2 / 1 cycles | at most 2 | extracted array | startup |
-| model_agreement | typ / slow / fast | 0.49 / 0.39 / 0.45 % FS | at most 3 | model against extracted array | model |
-| learn_and | typ / slow / fast | 9 / 8 / 9 epochs | at most 12 | model with the update logic | learn |
-| learn_or | typ / slow / fast | 4 / 3 / 4 epochs | at most 12 | model with the update logic | learn |
-| pins_and | typ / slow / fast | 2.23 / 1.77 / 2.04 % FS | at least 0.1 | extracted array | learn |
-| pins_or | typ / slow / fast | 2.33 / 1.83 / 2.21 % FS | at least 0.1 | extracted array | learn |
+| function_typ | typ | 1.07 % FS (worst of 18 cycles, unclipped nominal widths 30 to 995 ns) | at most 3 | extracted array | neuron |
+| function | typ / slow / fast | 1.07 / 1.47 / 2.12 % FS (same cycles) | at most 5 | extracted array | neuron |
+| mac_error | typ / slow / fast | 0.58 / 0.62 / 0.48 % FS | at most 3 | extracted array | mac |
+| mac_error_stretch | typ / slow / fast | 0.58 / 0.62 / 0.48 % FS | at most 1.5 | extracted array | mac |
+| zero_weight | typ / slow / fast | -2.81 to +2.46 / -2.79 to +3.18 / -3.78 to -0.04 % FS (mean -+ 3 sigma, 30 samples each) | within 4 | extracted array | zero |
+| drift | fast | 0.0016 % FS | at most 0.5 | extracted array | drift |
+| power | typ | 7.61 uW | at most 8 | extracted array | power |
+| power_stretch | typ | 7.61 uW (missed) | at most 4 | extracted array | power |
+| stability | typ / slow / fast | 77.5 / 82.2 / 70.9 deg | at least 60 | extracted array | ota_loop |
+| vcm_stability | typ / slow / fast | 70.4 / 70.7 / 75.1 deg | at least 60 | extracted array | vcm_loop |
+| dump_stability | typ / slow / fast | 71.9 / 73.5 / 72.7 deg | at least 60 | extracted array | dump_loop |
+| startup | typ / slow / fast | 2 / 2 / 1 cycles after a 10 us ramp from 0 V with 200 nA from its start (a 50 ns ramp, or a bias current rising with the supply, takes longer: doc/datasheet.md) | at most 2 | extracted array | startup |
+| model_agreement | typ / slow / fast | 0.74 / 0.64 / 0.68 % FS | at most 3 | model against extracted array | model |
+| learn_and | typ / slow / fast | 9 / 9 / 8 epochs | at most 12 | model with the update logic | learn |
+| learn_or | typ / slow / fast | 4 / 4 / 3 epochs | at most 12 | model with the update logic | learn |
+| pins_and | typ / slow / fast | 2.20 / 1.81 / 1.61 % FS | at least 0.1 | extracted array | learn |
+| pins_or | typ / slow / fast | 2.42 / 2.04 / 1.78 % FS | at least 0.1 | extracted array | learn |
 | logic_bench | typ | 0 failures | 0 | RTL in Icarus | logic |
 | logic_reset | typ | 0 unknown outputs | 0 | RTL in Icarus | reset |
 | flow_slack_slow | typ | 0.307 ns | at least 0 | routed logic, slow Liberty, 5 % derate | flow |
@@ -68,7 +66,7 @@ fast ff, 1.32 V, 85 C, bcs passives. The crossings of the ranges are in notes/cr
 | flow_routing | typ | 0 violations | 0 | routed logic | flow |
 
 Planted faults, each caught in that run: tests/faults/short_compensation.patch (the integrator's
-compensation capacitor at a tenth of its width) by the stability row (15.0 to 18.6 deg);
+compensation capacitor at a tenth of its width) by the stability row (25.9 to 31.6 deg);
 tests/faults/decode_ports_swapped.patch (the decode's port list with the source lines first, which
 inverts every weight; the characterisation follows it into the model) by learn_and (not learned
 within 30 epochs at any corner); tests/faults/no_saturation_low.patch (a weight stepped down at -16

@@ -84,38 +84,42 @@ signoff/lusmac.limits.toml or signoff/lusmac.toml. Only a run that ends in SIGNO
 off.
 
 <!-- figures: written by doc/datasheet.py from a run's spec/values.csv; edit the script, not the table -->
-Figures from the sign-off run of commit 573313b (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
+Figures from the sign-off run of commit 996f506 (spec/values.csv). A blank corner is one that the row is not held at; 'from the sign-off run' marks a row whose bench has no figure in this run.
 
 | row | limit | unit | typ | slow | fast | view | bench |
 |---|---|---|---|---|---|---|---|
-| mac_error | at most 3 | % FS | 0.805 | 0.999 | 1.35 | extracted array | mac |
-| zero_weight | -4 to 4 | % FS | -3.19 / +3.29 (3sigma of 30 samples) |  |  | extracted array | zero |
-| drift | at most 0.5 | % FS |  |  | 0.00217 | extracted array | drift |
-| learn_and | at most 12 | epochs | 9 | 8 | 9 | model with the update logic | learn |
-| learn_or | at most 12 | epochs | 4 | 3 | 4 | model with the update logic | learn |
-| pins_and | at least 0.1 | % FS | 2.23 | 1.77 | 2.04 | extracted array | learn |
-| pins_or | at least 0.1 | % FS | 2.33 | 1.83 | 2.21 | extracted array | learn |
-| power | at most 8 | uW | 7.89 |  |  | extracted array | power |
-| model_agreement | at most 3 | % FS | 0.487 | 0.394 | 0.451 | model against the extracted array | model |
-| function_typ | at most 3 | % FS | 0.963 |  |  | extracted array | neuron |
-| function | at most 5 | % FS | 0.963 | 2.83 | 0.755 | extracted array | neuron |
-| stability | at least 60 | deg | 71.1 | 70.8 | 62.3 | schematic | ota_loop |
+| mac_error | at most 3 | % FS | 0.582 | 0.623 | 0.479 | extracted array | mac |
+| zero_weight | -4 to 4 | % FS | -2.81 / +2.46 (3sigma of 30 samples) | -2.79 / +3.18 (3sigma of 30 samples) | -3.78 / -0.0351 (3sigma of 30 samples) | extracted array | zero |
+| drift | at most 0.5 | % FS |  |  | 0.00157 | extracted array | drift |
+| learn_and | at most 12 | epochs | 9 | 9 | 8 | model with the update logic | learn |
+| learn_or | at most 12 | epochs | 4 | 4 | 3 | model with the update logic | learn |
+| pins_and | at least 0.1 | % FS | 2.20 | 1.81 | 1.61 | extracted array | learn |
+| pins_or | at least 0.1 | % FS | 2.42 | 2.04 | 1.78 | extracted array | learn |
+| power | at most 8 | uW | 7.61 |  |  | extracted array | power |
+| model_agreement | at most 3 | % FS | 0.741 | 0.635 | 0.677 | model against the extracted array | model |
+| function_typ | at most 3 | % FS | 1.07 |  |  | extracted array | neuron |
+| function | at most 5 | % FS | 1.07 | 1.47 | 2.12 | extracted array | neuron |
+| stability | at least 60 | deg | 77.5 | 82.2 | 70.9 | extracted array | ota_loop |
 | startup | at most 2 | cycles | 2 | 2 | 1 | extracted array | startup |
 | logic_bench | at most 0 | failures | 0 |  |  | logic (RTL) | logic |
 | logic_reset | at most 0 | outputs | 0 |  |  | logic (RTL) | reset |
 | flow_slack_slow | at least 0 | ns | 0.307 |  |  | routed logic | flow |
 | flow_slack_fast | at least 0 | ns | 0.100 |  |  | routed logic | flow |
 | flow_routing | at most 0 | violations | 0 |  |  | routed logic | flow |
-| power_stretch | at most 4 | uW | 7.89 (missed) |  |  | extracted array | power |
-| mac_error_stretch | at most 1.5 | % FS | 0.805 | 0.999 | 1.35 | extracted array | mac |
-| vcm_stability | at least 60 | deg | 67.1 | 67.2 | 69.8 | extracted array | vcm_loop |
-| dump_stability | at least 60 | deg | 72.0 | 73.7 | 72.3 | extracted array | dump_loop |
+| power_stretch | at most 4 | uW | 7.61 (missed) |  |  | extracted array | power |
+| mac_error_stretch | at most 1.5 | % FS | 0.582 | 0.623 | 0.479 | extracted array | mac |
+| vcm_stability | at least 60 | deg | 70.4 | 70.7 | 75.1 | extracted array | vcm_loop |
+| dump_stability | at least 60 | deg | 71.9 | 73.5 | 72.7 | extracted array | dump_loop |
 <!-- end of figures -->
+
+function_typ and function are the worst error against the nominal transfer over the neuron bench's
+18 measured cycles (bench/vectors.py), whose nominal widths run from 0 to 1000 ns; the unclipped
+ones lie between 30 and 995 ns, with six cycles at nominal 30 to 80 ns and two at 980 and 995 ns.
 
 ## Transfer and linearity
 
 The plots in this section and the next are written by doc/plots.py from the sign-off run of commit
-573313b (its run folder build/signoff/lusmac), and name that run in their titles.
+996f506 (its run folder build/signoff/lusmac), and name that run in their titles.
 
 ![transfer](transfer.png)
 
@@ -130,13 +134,13 @@ takes (bench/measure.py).
 The full linearity record, every code of all three synapses at every corner, is too long for CI and
 comes from the model: doc/linearity.md, written by doc/linearity.py from the parameter files that
 bench/characterise.py measured in the model bench of the same run. The model agrees with the
-transistors within 0.49 / 0.39 / 0.45 % FS at typ / slow / fast (row model_agreement).
+transistors within 0.74 / 0.64 / 0.68 % FS at typ / slow / fast (row model_agreement).
 
 | corner | slope, each synapse (ns per code at 1 us) | largest residual from the best-fit line (% FS) | view |
 |---|---|---|---|
-| typ | 24.99 | 0.08 | model |
-| slow | 24.80 | 0.06 | model |
-| fast | 26.01 | 0.58 | model |
+| typ | 24.89 | 0.002 | model |
+| slow | 24.74 | 0.004 | model |
+| fast | 25.17 | 0.012 | model |
 
 Without mismatch the three synapses measure alike to 0.01 nA a code.
 
@@ -144,8 +148,10 @@ Without mismatch the three synapses measure alike to 0.01 nA a code.
 
 ![zero weight](zero_weight.png)
 
-The zero-weight width of the 30 fixed-seed mismatch samples at typical (zero bench), with the
-row's limit of 4 % FS on mean plus and minus three sigma.
+The zero-weight width of the 30 fixed-seed mismatch samples at each corner (zero bench), with
+the row's limit of 4 % FS on mean plus and minus three sigma. The comparator's delay is shorter at
+fast (60 ns against 88 at typ and 95 at slow, notes/vpc.md), so the fast samples sit about 20 ns
+lower; the margin to the limit is smallest there.
 
 ## Learning
 
@@ -154,13 +160,13 @@ then applied as pins to the transistors (rows pins_and and pins_or).
 
 | figure | AND | OR | view |
 |---|---|---|---|
-| epochs to learn, typ / slow / fast | 9 / 8 / 9 | 4 / 3 / 4 | model with the update logic |
-| learned weights W0, W1, W2, typ / slow / fast | -4 3 2 / -3 3 2 / -4 3 2 | -1 2 2 / 0 2 2 / -1 2 2 | model with the update logic |
-| margin on the model, typ / slow / fast (% FS) | 2.43 / 1.84 / 1.76 | 2.37 / 1.79 / 2.19 | model |
-| margin on the pins, typ / slow / fast (% FS) | 2.23 / 1.77 / 2.04 | 2.33 / 1.83 / 2.21 | extracted array |
+| epochs to learn, typ / slow / fast | 9 / 9 / 8 | 4 / 4 / 3 | model with the update logic |
+| learned weights W0, W1, W2, typ / slow / fast | -4 3 2 / -4 3 2 / -3 3 2 | -1 2 2 / -1 2 2 / 0 2 2 | model with the update logic |
+| margin on the model, typ / slow / fast (% FS) | 2.44 / 2.07 / 1.77 | 2.45 / 2.07 / 1.76 | model |
+| margin on the pins, typ / slow / fast (% FS) | 2.20 / 1.81 / 1.61 | 2.42 / 2.04 / 1.78 | extracted array |
 
 An epoch counts when some weight moved in it; the quiet epoch that ends learning is not counted.
-On the learning patterns the model's PY lies within 3.1 ns of the transistors' (learn bench, same
+On the learning patterns the model's PY lies within 3.3 ns of the transistors' (learn bench, same
 run). The rule with a 20 MHz clock 12.5 ns off the PHI edges learned both functions in every
 case of a grid of G 22 to 28 ns, Tmid 480 to 520 ns and PY delays of 1 to 6 ns, with at least 7 ns
 on each side (bench/rule.py, tests/test_rule.py).
@@ -190,7 +196,8 @@ slow corner and 0.100 ns at the fast corner, both hold; setup has 9.6 ns on the 
 
 ## Power by block
 
-`make power-blocks` at typical (bench/power_blocks.sp, extracted array, run on commit a9feef1): the
+`make power-blocks` at typical (bench/power_blocks.sp, extracted array, run on commit a9feef1, whose
+cells have changed since: the bias, the mid-scale sink and the converter; not rerun): the
 stimulus of the power row (full-scale codes on all three synapses, +15 twice then -16 twice, 1 us
 pulses), averaged over the four cycles after the lead-in, with each block on a supply of its own.
 
@@ -205,7 +212,7 @@ pulses), averaged over the four cycles after the lead-in, with each block on a s
 | bias input (200 nA at VDD) | 0.24 | 3 % |
 | sum | 7.89 | |
 
-The sum agrees with the power row's figure, 7.89 uW in the sign-off run of commit 573313b. Each
+The sum agreed with the power row's figure of that time, 7.89 uW in the sign-off run of commit 573313b; the row now reads 7.61 uW (sign-off run of commit 996f506). Each
 decode takes 0.09 uW. The clock and input drivers are the bench's and are not counted, as in the row.
 
 ## Noise (estimate)
@@ -213,7 +220,9 @@ decode takes 0.09 uW. The clock and input drivers are the bench's and are not co
 ngspice has no periodic noise analysis and its devices are silent in transient, so the rows above
 see no noise. The jitter of PY is estimated by `make noise` from small-signal noise at the operating
 points that the cycle passes through (bench/noise.sp, bench/noise.py; typical, extracted array, run
-on commit a9feef1). The method and its limits are in notes/noise.md.
+on commit a9feef1). The method and its limits are in notes/noise.md. The cells have changed since
+that run (the mid-scale sink is now on SUM, 11.8 units over 1.9 us, and bench/noise.sp would count
+its noise twice); the estimate was not rerun (signoff/pending, noise_estimate).
 
 | contribution | at the sampled node (uV rms) | PY (ns rms) |
 |---|---|---|
