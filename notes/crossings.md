@@ -43,14 +43,16 @@ Figures, one column a crossing:
 | vpc_slope | 0.212 / 19.6 / 100.0 / 99.8 | 0.223 / 19.1 / 90.3 / 90.4 | 0.336 / 20.6 / 57.8 / 57.7 | 0.269 / 20.2 / 79.3 / 79.1 | 0.249 / 18.6 / 94.4 / 94.4 | 0.287 / 21.4 / 60.9 / 60.6 |
 | bias_start (earlier run) | 0.48 / 0.42 / 0.21 / 0.92 / 1.42 / 0.37 / 0.20 | 0.26 / 0.44 / 1.68 / 0.30 / 1.75 / 0.52 / 0.89 | 0.05 / 0.15 / 0.85 / 0.05 / 0.81 / 0.19 / 0.35 | 0.19 / 0.10 / 0.31 / 0.39 / 0.86 / 0.02 / 0.22 | 0.51 / 0.45 / 0.33 / 0.95 / 0.85 / 0.38 / 0.02 | 0.11 / 0.23 / 1.16 / 0.14 / 1.28 / 0.30 / 0.57 |
 | bias_start (earlier run) | 5.05 / 8.74 | 6.17 / 8.84 | 2.57 / 3.94 | 2.50 / 4.11 | 2.50 / 4.71 | 4.70 / 7.48 |
-| neuron | 2.01 / 0.00 / 4.50 | 0.59 / 0.76 / 3.83 | 3.00 / 2.37 / 2.73 | 0.46 / 2.83 / 3.25 | 2.49 / 0.00 / 2.58 | 3.12 / 0.16 / 4.07 |
+| neuron | 2.01 / 0.00 / 4.50 | 0.59 / 0.76 / 3.83 | 3.00 / 2.37 / 2.73 | 0.46 / 2.76 / 3.23 | 2.49 / 0.00 / 2.58 | 3.12 / 0.16 / 4.07 |
 | ends | 1.35 | 0.50 | 2.49 | 0.47 | 1.80 | 3.27 |
 
-All rows but bias_start are from `make crossings JOBS=5` on the cells of 5a0db18, the present
-cells (run folder build/crossings of that tree, not kept). The neuron bench at ff_low_cold stopped there on 'timestep too small' at IBIAS (6.65 us, open:
-signoff/pending, ibias_timestep); its row is from a run of that bench alone with XRB in two
-segments (`signoff sim crossings/lusmac_crossings.toml neuron --corner ff_low_cold`, run
-/tmp/lusmac/zero/x_neuron_ffc, not kept; notes/bias.md), not the present cells. The bias_start rows are of the run
+All rows but bias_start are from `make crossings JOBS=5` on the cells of 5a0db18 (run folder
+build/crossings of that tree, not kept). The present cells differ from those in the VPC's
+regeneration switch and XRB's two segments (notes/vpc.md, notes/bias.md); of the crossings only
+the neuron bench at ff_low_cold was run on them (`signoff sim crossings/lusmac_crossings.toml
+neuron --corner ff_low_cold`, run /tmp/lusmac/v4/x_neuron_ffc, not kept), which gives the neuron
+row's ff_low_cold cell. On 5a0db18 that deck stopped on 'timestep too small' at IBIAS (6.65 us), the fault that
+the two segments mend. The bias_start rows are of the run
 before, on the cells of 7ad5856, and were not recomputed from this run's raw figures.
 
 ## What the crossings showed
