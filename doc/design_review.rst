@@ -200,8 +200,8 @@ Findings
      - P unit 5.9 % above N at fast; mid-scale lag follows cap_cmim
      - high
      - cascoded VBP copy; mid-scale sink always on SUM
-     - ends bench
-     - P within 0.21 % of N (notes/bias.md)
+     - ends bench at the six crossings
+     - P within 0.21 % of N (notes/bias.md); ends 3.27 % FS at ff_wcs, at most 2.49 elsewhere (make crossings on 5a0db18, notes/crossings.md)
    * - D15 a late crossing still gives no PY
      - codes (-6, -6, -8), nominal 30 to 80 ns: 0 ns up to 60 ns (70 at fast)
      - high
