@@ -95,7 +95,8 @@ XPLS nl phi1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; PHI1 only
 XNL nl ny nx VSS sg13_lv_nmos w=0.15u l=0.3u
 * Regeneration: once ny falls, about 0.1 uA into nx drives it to the upper clamp, so t_cmp
 * starts from the settled level. In PHI1 it holds an answer of above down to VC - VREF of
-* about -20 mV. Harmless: a held 'above' with VC ending under VREF is discharged past VREF
+* -17 to -27 mV (measured on the series-switch version, notes/vpc.md). Harmless: a held
+* 'above' with VC ending under VREF is discharged past VREF
 * and cleared before PHI2 rises (no PY). Off while PHI2 is high too: in the reset preamble
 * (both high) the operating point otherwise settled on 'above' or not at all.
 * One switch, gated by rg = nand(abv, PHI1, not PHI2): switches in series left their inner

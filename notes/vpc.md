@@ -113,13 +113,15 @@ stage output crosses mid-supply), typical. Systematic trip +2.2 mV (the comparat
 /tmp/lusmac/vpc/trip_mc).
 
 The table is of the cell before the late-crossing aids, with PHI1 high. With them the
-comparator that ends PY (PHI1 low) is the same: a trip deck of the present cell (scratch, not
+comparator that ends PY (PHI1 low) is the same: a trip deck of the cell with XN11 on VBNC and the
+regeneration as three series switches (scratch, not
 kept: VC forced through a port, PHI1 low, PHI2 high, DC sweep in 10 uV steps, trip where ny
 crosses mid-supply) gives the systematic trip +2.29 / +2.29 / +4.58 mV (typ / slow / fast,
 +2.29 mV at typ before), and 10 mV on a gate moves the trip by 0.235 mV (XP4), 0.238 mV
 (XN10), 0.005 mV (XN11) and under the 0.01 mV resolution for XNL, XPR3, XN23 and XP16, so the
-0.98 mV by hand stands. In PHI1 the regeneration gives the trip a hysteresis: up at +0.7 mV,
-down at -26.5 / -21.5 / -17.4 mV (typ / slow / fast).
+0.98 mV by hand stands. In PHI1 the regeneration gave the trip a hysteresis: up at +0.7 mV,
+down at -26.5 / -21.5 / -17.4 mV (typ / slow / fast). Neither figure was measured again on the
+present cell (XN11 on VDD, the regeneration on one gated switch).
 
 ## Currents at typical
 
@@ -243,11 +245,13 @@ PWG5typ), 7.891 uW for the present cell.
 - **Operating point latched 'above' with the regeneration.** In the reset preamble of the
   whole-neuron decks PHI1 and PHI2 are both high and VC sits within 2 mV of VREF; the
   regeneration made the point bistable, and ngspice settled on 'above' (typ, slow) or needed
-  source stepping (fast). Fix: the regeneration is off while PHI2 is high (XPR4); gmin
-  stepping at every corner, on 'below'.
+  source stepping (fast). Fix: the regeneration is off while PHI2 is high (then XPR4 in its
+  series stack, now not PHI2 in the gate of its one switch); gmin stepping, on 'below'.
 - **PHI2's edge on nx.** With XPR4 next to nx its gate overlap coupled PHI2's rise, 100 ns
   after the sampling edge, into nx: tcmp_15 rose by 1.1 / 0.7 / 2.2 ns over the other points.
-  Fix: XPR4 at the top of the stack; tcmp_spread 0.19 / 0.12 / 0.25 ns.
+  Fix then: XPR4 at the top of the stack; tcmp_spread 0.19 / 0.12 / 0.25 ns. The stack is gone
+  since (one gated switch, below); with it tcmp_spread is 0.21 / 0.13 / 0.14 ns (runs
+  /tmp/lusmac/v3/vpc_slope_C, with XRB still one segment).
 - **'Timestep too small' with a minimum first inverter.** A minimum-gate first inverter with
   a long series NMOS (trip 0.53 / 0.65 / 0.84 V against about 0.43 V) sped the answer, but MAC
   part 2 at typ stopped at 42.87 us on 'timestep too small' at IBIAS as the comparator cleared
